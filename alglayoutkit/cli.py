@@ -1,0 +1,43 @@
+"""Command line: write the layout scripts and netlists of the signed-off cells."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .primitives.caparray import caparray_cds
+from .tcl import LayoutError
+
+CELLS = {
+    "caparray_cds": caparray_cds,
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="alglayoutkit")
+    parser.add_argument("cells", nargs="*", help="cells to write (default: all)")
+    parser.add_argument("--build", default="build", help="build folder")
+    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--list", action="store_true", help="print the cell names")
+    args = parser.parse_args(argv)
+
+    if args.list:
+        print(" ".join(CELLS))
+        return 0
+    names = args.cells or list(CELLS)
+    unknown = [n for n in names if n not in CELLS]
+    if unknown:
+        print(f"alglayoutkit: unknown cell {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    try:
+        for name in names:
+            CELLS[name](kit=args.kit).build(Path(args.build))
+    except LayoutError as error:
+        print(f"alglayoutkit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
