@@ -123,11 +123,20 @@ class TclScript:
             "port renumber",
             f"save {self.cell}",
             f"gds write {quote(gds_path)}",
-            "quit -noprompt",
         ]
 
     def text(self) -> str:
-        return "\n".join(self.lines) + "\n"
+        body = "\n".join("    " + line if line else "" for line in self.lines)
+        return (
+            f"# {self.cell}: written by alglayoutkit\n"
+            "if {[catch {\n"
+            f"{body}\n"
+            "} message]} {\n"
+            "    puts stderr \"alglayoutkit: $message\"\n"
+            "    exit 1\n"
+            "}\n"
+            "quit -noprompt\n"
+        )
 
     def write(self, path: Path) -> None:
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,46 @@
+# alglayoutkit: layouts, netlists and sign-off
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := caparray_cds
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(shell find alglayoutkit -name '*.py')
+
+.PHONY: all install layouts signoff test clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: install layouts signoff
+
+# project environment
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# layout scripts and netlists
+build/mag/%.tcl build/spice/%.spice: $(SOURCES) | install
+	$(PY) -m alglayoutkit --build build $*
+
+build/gds/%.gds: build/mag/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	cd build/mag && $(MAGIC) $*.tcl </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
+	test -s $@
+
+layouts: $(GDS) $(CELLS:%=build/spice/%.spice)
+
+signoff: layouts
+	signoff run signoff/primitives.toml
+
+test: install
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build spec
