@@ -39,7 +39,7 @@ layouts: $(GDS) $(CELLS:%=build/spice/%.spice)
 signoff: layouts
 	signoff run signoff/primitives.toml
 
-test: install
+test: install layouts
 	$(PY) -m pytest -q tests
 
 clean:
