@@ -43,12 +43,12 @@ def parse_figures(text: str, names: list[str]) -> dict[str, float]:
     return found
 
 
-def run_bench(deck: Path, netlist: Path, folder: Path, names: list[str],
+def run_bench(deck: Path, netlist: Path | None, folder: Path, names: list[str],
               corner: str = "tt", temp: float = 27, timeout_s: int = 300) -> dict[str, float]:
     if corner not in CORNERS:
         raise SimError(f"corner {corner!r} is not one of {sorted(CORNERS)}")
     for path in (deck, netlist):
-        if not Path(path).is_file():
+        if path is not None and not Path(path).is_file():
             raise SimError(f"{path} is missing")
     if shutil.which("ngspice") is None:
         raise SimError("ngspice is not on PATH")
@@ -60,7 +60,7 @@ def run_bench(deck: Path, netlist: Path, folder: Path, names: list[str],
     text = "\n".join([
         f"* {Path(deck).stem} standalone at {corner} {temp} C",
         f".lib {root / 'sky130.lib.spice'} {corner}",
-        f".include {Path(netlist).resolve()}",
+        *([f".include {Path(netlist).resolve()}"] if netlist else []),
         f".temp {temp}",
         *body,
     ]) + "\n"

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed once before design work began. This is our own table of what that review found, how the plan changed and what covers each finding in the project today. A finding whose test or run does not exist yet says so and keeps its row in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - 1
+     - The low-pass stage inverts, so a non-inverting CDS gives a channel gain of -1 (slope -1 in the sweep, the search runs to code 0).
+     - serious
+     - Both stages invert about vcm, so ``vout = vin`` and the trim adds ``+(Ct/C2)(vdac - vcm)``.
+     - Not built yet: the sweep bench and the sign test of the discrete-time model (``release3:sweep``, ``release3:cds_sclp``).
+   * - 2
+     - A comparator search ends 0 to 1 LSB off, and 6 to 7 cycles a bit leave part of the previous trial, so the residual reaches -2.6 mV against the 2 mV row.
+     - serious
+     - Threshold half an LSB up, 8 cycles a bit and 6 more at the end, baselines at codes 42.3 and 20.7.
+     - Not built yet: the search pytest against the behavioural model and the trim bench (``release3:trimsearch``, ``channel:*``).
+   * - 3
+     - A1's reset was in no budget. At 16 uA it leaves 14 mV of a 0.5 V step, so gain error and linearity both fail.
+     - serious
+     - Reset from the rise of phi3 to the fall of phi1e (about 250 ns), at least 5 V/us, residual under 0.2 % of the step.
+     - Not built yet: the reset-settling run at ss_85 and the sweep bench (``release2:benches``, ``channel:*``).
+   * - 4
+     - A2 with a feedback factor of 1/3 does not settle to 0.05 % in the transfer phase.
+     - serious
+     - Cr across C4 in the transfer raises the feedback factor to about 0.6, both op-amps at 4.5 MHz or more.
+     - Not built yet: the sweep at ss_85 and the loop-gain row (``channel:*``, ``opamp:*``).
+   * - 5
+     - With C3 reset to vcm, A1's offset and flicker noise reach the output at gain one.
+     - moderate
+     - C3's bottom plate stays on vcds and only its top plate is switched.
+     - Not built yet: the run with an offset source in series with A1's input (``release3:cds_sclp``).
+   * - 6
+     - A transmission gate of 1 and 2 um reads 45 kohm at ss_0 near 0.96 V, and the primitives had no crossings run.
+     - serious
+     - A primitives crossings configuration, and every switch near vcm sized at ss_0.
+     - Not built yet: the tgate and ``signoff/primitives_crossings.toml`` (``release1:tgate``, ``primitives_crossings:*``). The plan's 1 and 2 um gate was rerun here at 0.96 V: 45.3 kohm at ss_0 and 12.4 kohm at tt_27 (``reports/review2.md``).
+   * - 7
+     - trnoise needs a step no coarser than Ron times C, which would push CI far past its time.
+     - serious
+     - The rate is measured with the noise bench's own step on the schematic and again on the extraction, and cycle counts are fixed after that.
+     - Partly: ``reports/cpu.md`` records each CI part. The noise bench does not exist yet (``release3:noise_sizing_check``, ``channel:*``).
+   * - 8
+     - The supply bench at mid-scale used the DAC's lightest code, and the worst corner reached about 79 uA.
+     - moderate
+     - One ``opamp`` cell for A1 and A2, 500 kohm DAC units, a 2 uA bias, the worse of the trim codes.
+     - Not built yet: the supply bench (``channel:*``, ``channel_full:*``).
+   * - 9
+     - With the ladder across the supply, the largest nulled baseline falls to 43.4 mV at 1.62 V, and the trimmed output moves with the supply.
+     - moderate
+     - Baselines of +-30 mV, the crossings run adds them, and the datasheet gives the supply dependence.
+     - Not built yet (``channel_crossings:*``, ``release3:view_datasheet``).
+   * - 10
+     - The noise budget left out the op-amps' sampled thermal noise, and a flat extension below the lowest bin undercounts A2's flicker.
+     - moderate
+     - The aliased op-amp terms are in the budget, and the spectrum is extended below the lowest bin with the 1/f slope.
+     - Not built yet: tests of the post script and the discrete-time model comparison (``release3:noise_sizing_check``).
+   * - 11
+     - The bottom-plate check as first stated fails a correct channel, because Miller capacitors land on their nulling resistor and C3 and Cr reach a summing node through a switch.
+     - moderate
+     - The rule covers C1, C2, Ct, C3, Cr and C4, accepts one switch gated by an early phase, and has its own rule for Miller capacitors.
+     - Not built yet: tests of ``checks/bottom_plate.py``, one case each rule (``tests:bottom_plate_rules``).
+
+The review's lesser notes were taken into the plan. One of them, the area of the two capacitor arrays, has moved since: ``caparray_cds`` alone takes 7920 um2, because metal3 must keep 1.2 um from a bottom plate (``doc/caparray.md``).
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan raised five cases. Each was checked with the shortest run or calculation that would show it, and ``reports/review2.md`` gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - case
+     - outcome
+     - rule for the part
+     - covered by
+   * - 1
+     - Cr is dumped only in phi3 (50 ns). With two 10 kohm gates in series, 8 % of its charge would stay and the gain would be about 9 % high at ss_0.
+     - does not hold at the plan's size
+     - The plan's gate of 4.5 and 9 um reads 3.57 kohm at vcm at ss_0 (8.3 kohm only at 0.96 V, which Cr's plates do not sit at when they settle). 0.09 % of the charge stays, about +0.09 % of gain. Keeping both dump switches closed for all of ``rst`` removes it at no cost, and the channel is to do so.
+     - ``benches/review/cr_dump.sp`` at ss_0 in ``tests/test_review_cases.py``, against a hand figure. The sweep at the crossings will hold it once the channel exists (``channel_crossings:*``).
+   * - 2
+     - The 6 uA tail on 1.5 pF slews at 4 V/us, and the 16 uA sink on 4.2 pF at 3.8 V/us, against the 5 V/us that A1's reset needs. At ss_0 about 10 mV remain, twice in the output.
+     - the slew figures hold by hand calculation; the residual at ss_0 needs the op-amp
+     - A1's reset is budgeted at ss_0, with both slew limits at 5 V/us or more within the 80 uA supply.
+     - Not built yet (``tests:review2_a1_reset_slew``).
+   * - 3
+     - From a 1.4 V output the low-pass stage still carries 1.95 mV after the MSB's 8 cycles, so the MSB is cleared and the search ends at code 31, -2.66 mV.
+     - holds in the model
+     - The MSB gets 16 cycles. The trim bench starts one search from vin = 1.4 V with a baseline whose ideal code is near 32.5.
+     - ``benches/review/trim_msb.py`` in ``tests/test_review_cases.py`` (code 31 and -2.66 mV with 8 cycles, code 33 and +0.86 mV with 16). The search itself is not built (``tests:review2_trim_msb_settling``).
+   * - 4
+     - No bench ramps vdd from 0 V, so a dead start-up circuit in ``bias`` would pass every row.
+     - holds by reading the plan
+     - A power-up bench ramps vdd from 0 V, fast and slow, with every node starting at 0 V, over the op-amp and crossings corners, and fails unless the bias current reaches its normal value.
+     - Not built yet (``tests:review2_bias_powerup``).
+   * - 5
+     - C3 and Cr are reset to vcm but meet Y at vcm + Vos2, so charge balance gives ``vout = vin + 2 Vos2``, and no run checks the trim range against it at 1.62 V.
+     - holds by charge balance
+     - A2 is sized so that 2 Vos2 plus charge injection stays within 13 mV at 3 sigma, and a characterisation run of mismatch samples at 1.62 V uses baselines of +-30 mV.
+     - Not built yet (``tests:review2_a2_offset_trim``).

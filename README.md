@@ -21,6 +21,8 @@ The first signed-off cell is `caparray_cds`, the capacitor array that holds C1, 
 | Python 3.11 with pytest | the library and its tests |
 | sky130A in `$PDK_ROOT` | models, Magic technology and generators |
 
+Every tool in the table is on the machine, so nothing stands in for one. pytest is the one package fetched, from PyPI into `.venv`.
+
 `signoff` is the project's sign-off and is a tool the project needs on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
