@@ -90,11 +90,11 @@ A second reading of the plan raised five cases. Each was checked with the shorte
    * - 1
      - Cr is dumped only in phi3 (50 ns). With two 10 kohm gates in series, 8 % of its charge would stay and the gain would be about 9 % high at ss_0.
      - does not hold at the plan's size
-     - The plan's gate of 4.5 and 9 um reads 3.57 kohm at vcm at ss_0 (8.3 kohm only at 0.96 V, which Cr's plates do not sit at when they settle). 0.09 % of the charge stays, about +0.09 % of gain. Keeping both dump switches closed for all of ``rst`` removes it at no cost, and the channel is to do so.
+     - The plan's gate of 4.5 and 9 um reads 3.57 kohm at vcm at ss_0. It reads 8.3 kohm near 0.96 V, but Cr's plates settle at vcm. 0.09 % of the charge stays, about +0.09 % of gain. Keeping both dump switches closed for all of ``rst`` removes it at no cost, and the channel is to do so.
      - ``benches/review/cr_dump.sp`` at ss_0 in ``tests/test_review_cases.py``, against a hand figure. The sweep at the crossings will hold it once the channel exists (``channel_crossings:*``).
    * - 2
      - The 6 uA tail on 1.5 pF slews at 4 V/us, and the 16 uA sink on 4.2 pF at 3.8 V/us, against the 5 V/us that A1's reset needs. At ss_0 about 10 mV remain, twice in the output.
-     - the slew figures hold by hand calculation; the residual at ss_0 needs the op-amp
+     - the slew figures hold on the budget's numbers; the residual at ss_0 needs the op-amp
      - A1's reset is budgeted at ss_0, with both slew limits at 5 V/us or more within the 80 uA supply.
      - Not built yet (``tests:review2_a1_reset_slew``).
    * - 3

@@ -20,11 +20,11 @@ Each case of the second review of the plan was checked with the shortest run or 
 | ss_0 | 0.088 % | below 1e-6 % |
 | tt_27 | 2e-5 % | below 1e-6 % |
 
-The last part of the dump settles with both plates near vcm, where each gate reads 3.57 kohm at ss_0. By hand, exp(-50 ns / (2 x 3.57 kohm x 1 pF)) is 0.090 %, against 0.088 % simulated. The case assumed 10 kohm a gate, the figure near 0.96 V, and so read 8 %. The charge left raises the gain by about 0.09 %, inside the 1 % row. Keeping the dump switches closed for all of `rst` (250 ns) leaves nothing, and the channel is to do that.
+The last part of the dump settles with both plates near vcm, where each gate reads 3.57 kohm at ss_0. The analytic figure exp(-50 ns / (2 x 3.57 kohm x 1 pF)) is 0.090 %, against 0.088 % simulated. The case assumed 10 kohm a gate, the figure near 0.96 V, and so read 8 %. The charge left raises the gain by about 0.09 %, inside the 1 % row. Keeping the dump switches closed for all of `rst` (250 ns) leaves nothing, and the channel is to do that.
 
 ## Case 2: A1's slew
 
-By hand from the budget: 6 uA into Cc = 1.5 pF is 4.0 V/us, and the 16 uA sink into 2.7 pF plus Cc is 3.8 V/us, both under the 5 V/us of the reset budget. The residual at ss_0 needs the op-amp, which is not built.
+From the budget's numbers, 6 uA into Cc = 1.5 pF is 4.0 V/us, and the 16 uA sink into 2.7 pF plus Cc is 3.8 V/us, both under the 5 V/us of the reset budget. The residual at ss_0 needs the op-amp, which is not built.
 
 ## Case 3: the MSB decision after a large input
 
