@@ -117,3 +117,10 @@ def test_cli_writes_script_and_netlist(tmp_path):
     assert main(["--build", str(tmp_path), "caparray_cds"]) == 0
     assert (tmp_path / "mag" / "caparray_cds.tcl").is_file()
     assert (tmp_path / "spice" / "caparray_cds.spice").is_file()
+
+
+def test_inner_dummy_off_the_ring_fails():
+    a = caparray_cds()
+    a.grid[3][3] = DUMMY
+    with pytest.raises(LayoutError, match="no dummy path to the ring"):
+        a._check_dummies_reach_ring()

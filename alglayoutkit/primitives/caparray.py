@@ -133,6 +133,7 @@ class CapArray:
         self.grid = [[DUMMY] * (self.cols + 2)]
         self.grid += [[DUMMY] + row + [DUMMY] for row in self.core]
         self.grid += [[DUMMY] * (self.cols + 2)]
+        self._check_dummies_reach_ring()
         self.buses = [self._row_groups(i) for i in range(len(self.grid))]
         most = max(len(b) for b in self.buses)
         self.pitch_y = 2 * (BOTTOM_HALF_H + PLATE_SPACE) + most * BUS_W + (most - 1) * BUS_SPACE
@@ -235,7 +236,6 @@ class CapArray:
                     s.paint("m3", Rect(x + BOTTOM_HALF_W - 0.1, y - 1.0, x + self.pitch_x - BOTTOM_HALF_W + 0.1, y + 1.0))
                 if j in (0, last_j) and i < last_i:
                     s.paint("m4", Rect(x + STRIP.x0, y + STRIP.y1 - 0.5, x + STRIP.x1, y + self.pitch_y + STRIP.y0 + 0.5))
-        self._check_dummies_reach_ring()
         x, y = self.centre(0, 0)
         s.label("vss", "m4", Rect(x + STRIP.x0, y + STRIP.y1, x + STRIP.x1, y + STRIP.y1 + 0.5))
 
