@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := caparray_cds
+CELLS := $(shell $(PYTHON_BASE) -m alglayoutkit --list)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alglayoutkit -name '*.py')
 

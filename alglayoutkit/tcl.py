@@ -96,7 +96,7 @@ class TclScript:
             raise LayoutError(f"layer {layer!r} is not one the writer knows")
         self.box(rect)
         self.lines.append(f"label {quote(text)} c {layer}")
-        self.lines.append(f"port make")
+        self.lines.append("port make")
 
     def gencell(self, generator: str, instance: str, params: dict[str, object]) -> None:
         words = " ".join(f"{quote(k)} {quote(str(v))}" for k, v in params.items())
