@@ -7,10 +7,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := $(shell $(PYTHON_BASE) -m alglayoutkit --list)
+ARRAYS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-arrays)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alglayoutkit -name '*.py')
 
-.PHONY: all install layouts signoff test clean
+.PHONY: all install layouts checks check-centroid check-dummies signoff test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -35,6 +36,18 @@ build/gds/%.gds: build/mag/%.tcl
 	test -s $@
 
 layouts: $(GDS) $(CELLS:%=build/spice/%.spice)
+
+# own checks on the built arrays, from Magic's flat extraction (unit.txt is its last file)
+build/checks/%/unit.txt: build/gds/%.gds | install
+	$(PY) -m alglayoutkit.checks.units $< build/checks/$*
+
+checks: check-centroid check-dummies
+
+check-centroid: $(ARRAYS:%=build/checks/%/unit.txt)
+	$(PY) -m alglayoutkit.checks.centroid --build build $(ARRAYS)
+
+check-dummies: $(ARRAYS:%=build/checks/%/unit.txt)
+	$(PY) -m alglayoutkit.checks.dummies --build build --dummy-net vss $(ARRAYS)
 
 signoff: layouts
 	signoff run signoff/primitives.toml

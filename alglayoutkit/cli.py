@@ -6,11 +6,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from .primitives.caparray import caparray_cds
+from .primitives.caparray import CapArray, caparray_cds, caparray_lp
 from .tcl import LayoutError
 
 CELLS = {
     "caparray_cds": caparray_cds,
+    "caparray_lp": caparray_lp,
 }
 
 
@@ -20,10 +21,14 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--build", default="build", help="build folder")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--list", action="store_true", help="print the cell names")
+    parser.add_argument("--list-arrays", action="store_true", help="print the capacitor arrays' names")
     args = parser.parse_args(argv)
 
     if args.list:
         print(" ".join(CELLS))
+        return 0
+    if args.list_arrays:
+        print(" ".join(name for name, make in CELLS.items() if isinstance(make(), CapArray)))
         return 0
     names = args.cells or list(CELLS)
     unknown = [n for n in names if n not in CELLS]

@@ -1,10 +1,69 @@
+import csv
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture
 def root() -> Path:
     return ROOT
+
+
+def built(cell: str) -> Path:
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert gds.is_file(), "build the layouts first (make layouts)"
+    return gds
+
+
+def run_magic(script: Path, folder: Path, **env: str) -> None:
+    """Run one of our Tcl cases in folder; env reaches the script as $env(NAME)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                          cwd=folder, env=dict(os.environ, **env), stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+
+
+def signoff_sim(config: str, bench: str, *options: str) -> tuple[dict, dict]:
+    """Row values from values.csv, and every printed figure by corner."""
+    done = subprocess.run(["signoff", "sim", config, bench, *options], cwd=ROOT,
+                          capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    name = Path(config).stem
+    with open(ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / "values.csv", newline="") as table:
+        rows = {(r["row"], r["where"]): float(r["value"]) for r in csv.DictReader(table)}
+    printed = {}
+    for line in done.stdout.splitlines():
+        match = re.match(rf"^{bench} (\S+): (.*)$", line)
+        if match:
+            printed[match.group(1)] = {k: float(v) for k, v in re.findall(r"(\w+)=(\S+?)(?:,|$)", match.group(2))}
+    return rows, printed
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    """Units and ports of a built array, or of one of our variants of caparray_cds in tests/cases."""
+    from alglayoutkit.checks.units import extract, read_units
+
+    done = {}
+
+    def units(cell: str, variant: str | None = None):
+        key = (cell, variant)
+        if key not in done:
+            folder = tmp_path_factory.mktemp(variant or cell)
+            gds = built(cell)
+            if variant:
+                run_magic(CASES / f"{cell}_{variant}.tcl", folder / "case", SOURCE_GDS=str(gds))
+                gds = folder / "case" / f"{cell}.gds"
+            extract(gds, folder)
+            done[key] = read_units(folder, cell)
+        return done[key]
+
+    return units

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from alglayoutkit.cli import main
-from alglayoutkit.primitives.caparray import DUMMY, CapArray, Group, caparray_cds, centroid_pattern
+from alglayoutkit.primitives.caparray import DUMMY, CapArray, Group, caparray_cds, caparray_lp, centroid_pattern
 from alglayoutkit.tcl import LayoutError
 
 
@@ -124,3 +124,15 @@ def test_inner_dummy_off_the_ring_fails():
     a.grid[3][3] = DUMMY
     with pytest.raises(LayoutError, match="no dummy path to the ring"):
         a._check_dummies_reach_ring()
+
+
+def test_lp_array_shape():
+    a = caparray_lp()
+    assert len(a.grid) == 7 and len(a.grid[0]) == 8
+    assert sum(n == DUMMY for row in a.grid for n in row) == 26
+    assert a.ports == ["c3_top", "c3_bot", "cr_top", "cr_bot", "c4_top", "c4_bot", "vss"]
+
+
+def test_cli_lists_the_arrays(capsys):
+    assert main(["--list-arrays"]) == 0
+    assert capsys.readouterr().out.split() == ["caparray_cds", "caparray_lp"]

@@ -287,3 +287,7 @@ class CapArray:
 
 def caparray_cds(kit: str = "sky130A") -> CapArray:
     return CapArray("caparray_cds", [Group("c1", 16), Group("c2", 16), Group("ct", 1)], rows=5, cols=7, kit=kit)
+
+
+def caparray_lp(kit: str = "sky130A") -> CapArray:
+    return CapArray("caparray_lp", [Group("c3", 10), Group("cr", 10), Group("c4", 10)], rows=5, cols=6, kit=kit)

@@ -1,0 +1,126 @@
+import shutil
+
+import pytest
+
+from alglayoutkit.checks import CheckError
+from alglayoutkit.checks.units import extract, main, read_ext, read_unit, read_units
+from conftest import built
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("caparray_cds")
+    assert extract(built("caparray_cds"), folder) == "caparray_cds"
+    return folder
+
+
+@pytest.fixture
+def copy(clean, tmp_path):
+    folder = tmp_path / "copy"
+    shutil.copytree(clean, folder)
+    return folder
+
+
+def edit_ext(folder, change):
+    path = folder / "caparray_cds.ext"
+    path.write_text(change(path.read_text()))
+
+
+def test_clean_array_units(clean):
+    units, ports = read_units(clean, "caparray_cds")
+    assert len(units) == 63
+    assert sum(u.top == u.bottom == "vss" for u in units) == 30
+    assert sum((u.top, u.bottom) == ("c1_top", "c1_bot") for u in units) == 16
+    assert {"c1_top", "c1_bot", "c2_top", "c2_bot", "ct_top", "ct_bot", "vss"} <= ports
+    assert {(u.w, u.l) for u in units} == {(6.92, 6.92)}
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        extract(tmp_path / "none.gds", tmp_path / "run")
+    assert main([str(tmp_path / "none.gds"), str(tmp_path / "run")]) == 1
+
+
+def test_garbled_gds_fails(tmp_path):
+    bad = tmp_path / "caparray_cds.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02\x02\x58not a library")
+    with pytest.raises(CheckError, match="cannot be read|top cells"):
+        extract(bad, tmp_path / "run")
+
+
+def test_gds_of_another_name_fails(tmp_path):
+    other = tmp_path / "caparray_other.gds"
+    shutil.copy(built("caparray_cds"), other)
+    assert main([str(other), str(tmp_path / "run")]) == 1
+
+
+def test_without_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(CheckError, match="PDK_ROOT"):
+        extract(built("caparray_cds"), tmp_path / "run")
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        read_units(tmp_path, "caparray_cds")
+
+
+def test_garbled_size_fails(copy):
+    edit_ext(copy, lambda t: t.replace("w=1384", "w=13x4", 1))
+    with pytest.raises(CheckError, match="no whole w and l"):
+        read_units(copy, "caparray_cds")
+
+
+def test_extracted_size_against_drawn(copy):
+    edit_ext(copy, lambda t: t.replace("w=1384", "w=1380", 1))
+    with pytest.raises(CheckError, match="extracted 6.9 by 6.92 um but drawn 6.92 by 6.92 um"):
+        read_units(copy, "caparray_cds")
+
+
+def test_truncated_between_lines_fails(copy):
+    edit_ext(copy, lambda t: "\n".join(t.splitlines()[:-10]) + "\n")
+    with pytest.raises(CheckError, match="10 drawn MIM plates have no extracted capacitor"):
+        read_units(copy, "caparray_cds")
+
+
+def test_truncated_within_a_line_fails(copy):
+    edit_ext(copy, lambda t: t[: t.rindex("device") + 60])
+    with pytest.raises(CheckError, match="line 85"):
+        read_units(copy, "caparray_cds")
+
+
+def test_unknown_device_fails(copy):
+    edit_ext(copy, lambda t: t.replace("csubckt sky130_fd_pr__cap_mim_m3_1 ", "csubckt sky130_fd_pr__cap_mim_m3_2 ", 1))
+    with pytest.raises(CheckError, match="not a unit capacitor"):
+        read_units(copy, "caparray_cds")
+
+
+def test_third_terminal_fails(copy):
+    edit_ext(copy, lambda t: t.replace('"vss" 0 23917856,55464', '"vss" 0 0 "vss" 0 23917856,55464', 1))
+    with pytest.raises(CheckError, match="two terminals"):
+        read_units(copy, "caparray_cds")
+
+
+def test_other_technology_fails(copy):
+    edit_ext(copy, lambda t: t.replace("tech sky130A", "tech nokit"))
+    with pytest.raises(CheckError, match="'nokit' is not sky130A"):
+        read_units(copy, "caparray_cds")
+
+
+def test_missing_scale_fails(copy):
+    edit_ext(copy, lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("scale")))
+    with pytest.raises(CheckError, match="no scale line"):
+        read_units(copy, "caparray_cds")
+
+
+@pytest.mark.parametrize("text", ["", "0.005um", "-0.005"])
+def test_garbled_grid_unit_fails(copy, text):
+    (copy / "unit.txt").write_text(text)
+    with pytest.raises(CheckError, match="no grid unit"):
+        read_unit(copy / "unit.txt")
+
+
+def test_extraction_read_once_per_unit(clean):
+    extraction = read_ext(clean / "caparray_cds.ext", read_unit(clean / "unit.txt"))
+    assert extraction.unit_um == 0.005
+    assert len(extraction.devices) == 63
