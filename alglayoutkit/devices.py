@@ -48,9 +48,13 @@ class MimCap:
             if not low <= value <= high:
                 raise LayoutError(f"{field}: {value} um is outside {low} to {high} um")
 
+    @classmethod
+    def plate_ff(cls, w: float, l: float) -> float:
+        return cls.area_ff_um2 * (w + cls.edge_grow_um) * (l + cls.edge_grow_um)
+
     @property
     def nominal_ff(self) -> float:
-        return self.area_ff_um2 * (self.w + self.edge_grow_um) * (self.l + self.edge_grow_um)
+        return self.plate_ff(self.w, self.l)
 
     def gencell(self, script: TclScript, name: str) -> None:
         script.gencell(self.generator, name, {"w": self.w, "l": self.l, "nx": 1, "ny": 1})

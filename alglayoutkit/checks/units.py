@@ -51,7 +51,7 @@ class Unit:
 
     @property
     def cap_ff(self) -> float:
-        return MimCap(self.w, self.l).nominal_ff
+        return MimCap.plate_ff(self.w, self.l)
 
     @property
     def shorted(self) -> bool:
@@ -62,7 +62,7 @@ class Unit:
 class Extraction:
     unit_um: float
     ports: set[str]
-    devices: list[tuple[str, float, float, float, float, str, str]]
+    devices: list[tuple[float, float, float, float, str, str]]
 
 
 def flatten(gds: Path, folder: Path) -> str:
@@ -152,7 +152,7 @@ def read_ext(path: Path, unit_um: float) -> Extraction:
 
 def _device(words: list[str], where: str, unit_um: float):
     if len(words) < 7:
-        raise CheckError(f"{where}: a device line this short cannot be read")
+        raise CheckError(f"{where}: a device line of {len(words)} words cannot be read")
     model = words[2]
     if model != MIM_MODEL:
         raise CheckError(f"{where}: device {model} is not a unit capacitor")
