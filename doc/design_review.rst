@@ -112,3 +112,29 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - holds by charge balance
      - A2 is sized so that 2 Vos2 plus charge injection stays within 13 mV at 3 sigma, and a characterisation run of mismatch samples at 1.62 V uses baselines of +-30 mV.
      - Not built yet (``tests:review2_a2_offset_trim``).
+
+Notes on the first landing
+--------------------------
+
+After ``caparray_cds`` landed, it was tried on a clean clone with an empty HOME, as a new user would, and three things were raised. This is what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - note
+     - change
+     - covered by
+   * - 1
+     - The project's own bench runner (``alglayoutkit/sim.py``) did what ``signoff sim`` already does.
+     - The runner and its tests are gone. The bench tests call ``signoff sim signoff/primitives.toml BENCH``, with and without ``--schematic``, and read the rows from its ``values.csv``. The one review deck that no configuration holds (``benches/review/cr_dump.sp``) runs through a plain ``ngspice -b`` in its own test.
+     - ``tests/test_caparray_bench.py``, ``tests/test_review_cases.py``
+   * - 2
+     - A dummy can float and every check still passes. One probe cut the metal3 link between two dummies of the bottom ring row, another removed one ring dummy, and DRC, LVS, extraction and ``caparray_ratio`` all still passed.
+     - ``make check-dummies`` reads Magic's extraction and fails on a missing site and on a dummy whose plates are not both on ``vss``. A removed dummy fails it. A cut that floats a dummy fails it (the inner dummy's link, or two cuts in the ring). The probe's single cut in the bottom row floats nothing, because the ring is a closed loop. The extraction of that variant shows all 30 dummies on ``vss``, and the check passes it.
+     - ``tests/test_check_dummies.py`` on the variants in ``tests/cases/``; ``doc/caparray.md``
+   * - 3
+     - The README's tool table left out what ``signoff`` runs (netgen for LVS, KLayout with the kit's deck for the second DRC).
+     - Both are named. The klayout Python package, which our own checks import, is a dependency and is in the table. numpy and scipy come in with the first module that imports them.
+     - ``README.md``

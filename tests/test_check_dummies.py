@@ -1,7 +1,7 @@
 import pytest
 
 from alglayoutkit.checks import CheckError
-from alglayoutkit.checks.dummies import faults, judge, main
+from alglayoutkit.checks.dummies import SITE_TOLERANCE_UM, faults, judge, main
 from alglayoutkit.checks.units import Unit
 
 
@@ -88,11 +88,27 @@ def test_missing_column_fails():
         faults(units, PORTS, "vss")
 
 
-def test_moved_unit_fails():
-    units = grid(4, 4)
-    units[5] = Unit("s_top", "s_bot", units[5].x + 0.02, units[5].y, 6.92, 6.92)
+def moved(units, index, dx=0.0, dy=0.0):
+    u = units[index]
+    return units[:index] + [Unit(u.top, u.bottom, u.x + dx, u.y + dy, u.w, u.l)] + units[index + 1:]
+
+
+def test_unit_just_inside_its_site_passes():
+    _, found = faults(moved(grid(4, 4), 5, dx=SITE_TOLERANCE_UM - 0.001), PORTS, "vss")
+    assert found == []
+
+
+def test_unit_just_past_its_site_fails():
     with pytest.raises(CheckError, match="columns are not evenly spaced"):
-        faults(units, PORTS, "vss")
+        faults(moved(grid(4, 4), 5, dx=SITE_TOLERANCE_UM + 0.001), PORTS, "vss")
+    with pytest.raises(CheckError, match="rows are not evenly spaced"):
+        faults(moved(grid(4, 4), 5, dy=-SITE_TOLERANCE_UM - 0.001), PORTS, "vss")
+
+
+def test_two_units_on_one_site_fail():
+    units = grid(3, 3)
+    with pytest.raises(CheckError, match="two units sit at row 1 column 1"):
+        faults(units + [Unit("s_top", "s_bot", 10.004, 12.0, 6.92, 6.92)], PORTS, "vss")
 
 
 def test_no_core_fails():

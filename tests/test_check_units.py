@@ -77,6 +77,12 @@ def test_extracted_size_against_drawn(copy):
         read_units(copy, "caparray_cds")
 
 
+def test_extracted_size_just_inside_drawn(copy):
+    edit_ext(copy, lambda t: t.replace("w=1384", "w=1383", 1))
+    units, _ = read_units(copy, "caparray_cds")
+    assert sorted({u.w for u in units}) == [6.915, 6.92]
+
+
 def test_truncated_between_lines_fails(copy):
     edit_ext(copy, lambda t: "\n".join(t.splitlines()[:-10]) + "\n")
     with pytest.raises(CheckError, match="10 drawn MIM plates have no extracted capacitor"):

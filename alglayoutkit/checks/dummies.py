@@ -14,12 +14,20 @@ SITE_TOLERANCE_UM = 0.01
 
 
 def axis(values: list[float], name: str) -> list[float]:
-    positions = sorted(set(values))
+    """Positions of the grid lines; a centre within the tolerance of a line is on it."""
+    positions: list[float] = []
+    for value in sorted(values):
+        if not positions or value - positions[-1] > SITE_TOLERANCE_UM:
+            positions.append(value)
     gaps = [b - a for a, b in zip(positions, positions[1:])]
     if gaps and max(gaps) - min(gaps) > SITE_TOLERANCE_UM:
         raise CheckError(f"the {name} are not evenly spaced (pitch from {min(gaps):.3f} to {max(gaps):.3f} um), "
                          "so a whole line of units is missing or moved")
     return positions
+
+
+def line_of(value: float, positions: list[float]) -> int:
+    return min(range(len(positions)), key=lambda k: abs(positions[k] - value))
 
 
 def faults(units: list[Unit], ports: set[str], dummy_net: str) -> tuple[str, list[str]]:
@@ -30,7 +38,12 @@ def faults(units: list[Unit], ports: set[str], dummy_net: str) -> tuple[str, lis
     ys = axis([u.y for u in units], "rows")
     if len(xs) < 3 or len(ys) < 3:
         raise CheckError(f"{len(ys)} rows by {len(xs)} columns leave no core inside a ring")
-    sites = {(ys.index(u.y), xs.index(u.x)): u for u in units}
+    sites: dict[tuple[int, int], Unit] = {}
+    for unit in units:
+        site = line_of(unit.y, ys), line_of(unit.x, xs)
+        if site in sites:
+            raise CheckError(f"two units sit at row {site[0]} column {site[1]}")
+        sites[site] = unit
 
     found = []
     if dummy_net not in ports:

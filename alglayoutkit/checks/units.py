@@ -66,6 +66,8 @@ class Extraction:
 
 
 def flatten(gds: Path, folder: Path) -> str:
+    # Flatten in KLayout, not with Magic's flatten: after Magic's own, every signal
+    # unit's top plate was extracted as a net of its own, cut from its metal5 wire.
     import klayout.db as db
 
     if not gds.is_file():
@@ -214,7 +216,8 @@ def match(boxes, extraction: Extraction) -> list[Unit]:
             raise CheckError(f"the capacitor extracted at ({llx:g}, {lly:g}) um lies on {len(hits)} drawn plates, not one")
         box = hits[0]
         free.remove(box)
-        if abs(box[2] - box[0] - w) > grid or abs(box[3] - box[1] - l) > grid:
+        # extracted and drawn sizes agree within one grid step
+        if round(abs(box[2] - box[0] - w), 6) > grid or round(abs(box[3] - box[1] - l), 6) > grid:
             raise CheckError(f"the capacitor at ({llx:g}, {lly:g}) um is extracted {w:g} by {l:g} um "
                              f"but drawn {box[2] - box[0]:g} by {box[3] - box[1]:g} um")
         units.append(Unit(top, bottom, round((box[0] + box[2]) / 2, 4), round((box[1] + box[3]) / 2, 4), w, l))

@@ -1,6 +1,6 @@
 # Capacitor array
 
-`caparray` places unit capacitors of cap_mim_m3_1 in a grid, with every group arranged point-symmetric about the centre of the core and a full ring of dummy units around it. The signed-off instance `caparray_cds` holds the capacitors of the correlated double sampler: C1 and C2 of 16 units each and Ct of one unit.
+`caparray` places unit capacitors of cap_mim_m3_1 in a grid, with every group arranged point-symmetric about the centre of the core and a full ring of dummy units around it. Two instances are built. `caparray_cds` holds the capacitors of the correlated double sampler: C1 and C2 of 16 units each and Ct of one unit. `caparray_lp` holds those of the low-pass stage: C3, Cr and C4 of 10 units each.
 
 ## Unit and grid
 
@@ -15,6 +15,16 @@ Rows are listed from the top, with D for a dummy:
     D  c2 c1 c2 c2 c1 c1 c2 D
     D  c1 c2 c1 c2 c1 c2 c1 D
     D  D  D  D  D  D  D  D  D
+
+The core of `caparray_lp` is 5 rows by 6 columns and holds no spare site. With the ring it is 7 by 8 sites at the same pitch, 7068 um2:
+
+    D  D  D  D  D  D  D  D
+    D  c4 cr c3 c4 cr c3 D
+    D  c4 cr c3 c4 cr c3 D
+    D  c3 cr c4 c4 cr c3 D
+    D  c3 cr c4 c3 cr c4 D
+    D  c3 cr c4 c3 cr c4 D
+    D  D  D  D  D  D  D  D
 
 Each group is closed under a half turn about the centre, so its centroid lies on the array's centroid on the drawn grid. The placement code fills the pairs of mirrored sites in turn, each with the group that is furthest behind its count, and keeps at most two groups in any column because a column carries two metal5 wires.
 
@@ -34,20 +44,53 @@ Dummy units have their top plate shorted to their bottom plate on metal4, so LVS
 | `c1_bot` | bottom | vin in transfer, vcm in reset |
 | `c2_bot` | bottom | vcds, A1's output |
 | `ct_bot` | bottom | vdac in transfer, vcm in reset |
+| `c3_top` | top | vcm in reset, Y in transfer |
+| `c3_bot` | bottom | vcds |
+| `cr_top`, `cr_bot` | both | vcm in reset, across C4 in transfer |
+| `c4_top` | top | Y, A2's summing node |
+| `c4_bot` | bottom | vout, A2's output |
 | `vss` | dummies | ground |
 
-## Ratio bench
+## Ratio benches
 
-`benches/primitives/caparray.sp` joins the three top plates, as X does in the channel, holds them at AC ground through one sense source, and drives each bottom plate in turn at 100 kHz. The current into X gives each group's capacitance, and `ratio_error_pct` is C1/C2 against the drawn 16/16.
+`benches/primitives/caparray.sp` joins the three top plates of `caparray_cds`, as X does in the channel, holds them at AC ground through one sense source, and drives each bottom plate in turn at 100 kHz. The current into X gives each group's capacitance, and `ratio_error_pct` is C1/C2 against the drawn 16/16. `benches/primitives/caparray_lp.sp` does the same for `caparray_lp`, whose three top plates meet Y in the transfer phase, and prints C3/Cr and C4/Cr against the drawn 10/10. The locked row `caparray_ratio` reads the first bench. The two rows of our own, `caparray_lp_c3_ratio` and `caparray_lp_c4_ratio`, hold the second to the same limit.
 
-Figures of `signoff run signoff/primitives.toml` in the CI run on a clean clone of commit 56f1c4d, on Magic's extraction:
+Figures on Magic's extraction at commit 914b1ca. The ratios are those of `signoff run signoff/primitives.toml` in the CI run on a clean clone, and the capacitances those that `signoff sim signoff/primitives.toml caparray` and `caparray_lp` printed on the same commit:
 
-| corner | C1 (fF) | C2 (fF) | Ct (fF) | ratio_error_pct | limit |
-|---|---|---|---|---|---|
-| tt_27 | 1688.44 | 1688.85 | 106.34 | -0.024 | +-0.5 |
-| ss_85 | 1920.64 | 1921.05 | 120.85 | -0.021 | +-0.5 |
-| ff_0 | 1474.49 | 1474.90 | 92.96 | -0.028 | +-0.5 |
+| corner | C1 (fF) | C2 (fF) | Ct (fF) | C1/C2 error | C3 (fF) | Cr (fF) | C4 (fF) | C3/Cr error | C4/Cr error | limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 1688.4 | 1688.8 | 106.34 | -0.024 % | 1054.9 | 1054.5 | 1055.6 | +0.036 % | +0.101 % | +-0.5 % |
+| ss_85 | 1920.6 | 1921.0 | 120.85 | -0.021 % | 1200.0 | 1199.7 | 1200.7 | +0.031 % | +0.089 % | +-0.5 % |
+| ff_0 | 1474.5 | 1474.9 | 92.96 | -0.028 % | 921.21 | 920.83 | 921.89 | +0.041 % | +0.115 % | +-0.5 % |
 
-On our own netlist at tt_27, C1 and C2 read 16 times the unit value and Ct the unit value, within 0.5 %, which `tests/test_caparray_bench.py` holds against the hand figure. The extraction adds about 81 fF between the plates of each 16-unit group (5 fF a unit) and a few fF of coupling from each bottom plate to the other tops. This lifts C1 and C2 by 5.5 % together and leaves their ratio.
+On our own netlists at tt_27 every group reads its count of units times the unit value within 0.5 %, which `tests/test_caparray_bench.py` holds against the hand figure through `signoff sim --schematic`. The extraction adds about 5 fF a unit between the plates of each group and a few fF of coupling from each bottom plate to the other tops. This lifts every group by about 5.5 % together and leaves the ratios. C4 sits 0.1 % above Cr because its wiring is a little longer.
 
-Mismatch is not simulated, because the locked primitive rows carry no samples. The centroid and dummy checks on the built GDS are not built yet and stand in `signoff/pending`.
+Mismatch is not simulated, because the locked primitive rows carry no samples.
+
+## Layout checks
+
+Extraction and LVS cannot see where a unit sits, and LVS drops a shorted dummy whatever net it is on. Two checks of our own read the built GDS instead. `make checks` runs both on every array that the library builds.
+
+Each check starts from the same extraction (`alglayoutkit/checks/units.py`). The built GDS is flattened with the klayout package, and Magic extracts the flat copy into `build/checks/CELL/`. Every extracted capacitor is paired with the drawn MIM plate at its position, which must have the extracted size, and takes its two nets from the extraction. So a unit's group comes from its connectivity alone: the units that share a top and a bottom net form a group, and every unit whose plates are on one net is a dummy. Nothing is taken from the generator's placement.
+
+| check | passes when |
+|---|---|
+| `make check-centroid` | the capacitance-weighted centroid of every group, the dummies counted as one group, lies within 0.05 um of the centroid of all units |
+| `make check-dummies` | the unit centres form a grid of even pitch with a unit on every site, every site of the outer rows and columns holds a dummy, every dummy has both plates on `vss`, and `vss` is a port |
+
+Both print one line for each group or fault and end on a line `check-centroid: PASS CELL` or `check-dummies: FAIL CELL, N faults`. A check that cannot read its GDS or extraction, or finds a plate with no capacitor, prints `cannot judge` and fails.
+
+On the clean arrays every group of both arrays lies 0.000 um from the centroid, and the dummy check finds 30 dummies on `vss` in `caparray_cds` and 26 in `caparray_lp`. The tests also run both checks on our own variants of `caparray_cds`, each a Tcl script in `tests/cases/` that edits the built GDS:
+
+| variant | centroid | dummies |
+|---|---|---|
+| ring dummy at row 0, column 4 deleted | fail, dummies 0.662 um and every signal group 0.582 um off | fail, no unit at that site |
+| metal3 link of the inner dummy at row 3, column 1 cut | pass | fail, that dummy is shorted on a net of its own |
+| bottom-row links on both sides of columns 3 to 5 cut | pass | fail, three ring dummies off `vss` |
+| one bottom-row link, between columns 3 and 4, cut | pass | pass, all 30 dummies on `vss` |
+
+The deleted dummy agrees with the hand figure. The unit 36.06 um below the centre leaves 62 units and 29 dummies, so the array's centroid moves 36.06/62 = 0.582 um up and that of the dummies 36.06/29 = 1.243 um, 0.662 um from the array's. A small fixture of three units (`tests/cases/centroid_fixture.tcl`) gives 4.333 and 8.667 um, as calculated.
+
+The last variant passes because the ring is a closed loop of links (metal3 along the top and bottom rows, metal4 up the side columns). One cut leaves every dummy tied to `vss` the other way round, and the extraction shows all 30 on `vss`. The ring opens only with two cuts, as in the third variant.
+
+The same deletion is planted as `tests/faults/dummy_deleted.patch`, which two `[[fault]]` entries of `signoff/primitives.toml` run against `make check-centroid` and `make check-dummies`.
