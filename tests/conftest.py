@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import pytest
 
@@ -47,23 +48,30 @@ def signoff_sim(config: str, bench: str, *options: str) -> tuple[dict, dict]:
     return rows, printed
 
 
+class Case(NamedTuple):
+    units: list
+    ports: set
+    build: Path
+
+
 @pytest.fixture(scope="session")
 def extracted(tmp_path_factory):
-    """Units and ports of a built array, or of one of our variants of caparray_cds in tests/cases."""
+    """A built array, or one of our variants of it in tests/cases, extracted as make checks does."""
     from alglayoutkit.checks.units import extract, read_units
 
     done = {}
 
-    def units(cell: str, variant: str | None = None):
+    def case(cell: str, variant: str | None = None) -> Case:
         key = (cell, variant)
         if key not in done:
-            folder = tmp_path_factory.mktemp(variant or cell)
+            build = tmp_path_factory.mktemp(variant or cell)
             gds = built(cell)
             if variant:
-                run_magic(CASES / f"{cell}_{variant}.tcl", folder / "case", SOURCE_GDS=str(gds))
-                gds = folder / "case" / f"{cell}.gds"
-            extract(gds, folder)
-            done[key] = read_units(folder, cell)
+                run_magic(CASES / "variant.tcl", build / "case", SOURCE_GDS=str(gds), CELL=cell,
+                          EDIT=str(CASES / f"{cell}_{variant}.tcl"))
+                gds = build / "case" / f"{cell}.gds"
+            extract(gds, build / "checks" / cell)
+            done[key] = Case(*read_units(build / "checks" / cell, cell), build)
         return done[key]
 
-    return units
+    return case

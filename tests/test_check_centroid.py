@@ -18,7 +18,7 @@ def pair(offset_um):
 
 @pytest.mark.parametrize("cell", ["caparray_cds", "caparray_lp"])
 def test_clean_arrays_pass(extracted, cell):
-    units, _ = extracted(cell)
+    units = extracted(cell).units
     passed, lines = judge(cell, offsets(units))
     assert passed, lines
     assert all(g.offset_um < 1e-3 for g in offsets(units))
@@ -80,7 +80,7 @@ def test_no_units_fail():
 
 
 def test_deleted_dummy_against_hand(extracted):
-    units, _ = extracted("caparray_cds", "no_dummy")
+    units = extracted("caparray_cds", "no_dummy").units
     found = by_name(offsets(units))
 
     # hand: the unit 3 pitches (36.06 um) below the centre goes, 63 to 62 units, 30 to 29 dummies
@@ -88,6 +88,13 @@ def test_deleted_dummy_against_hand(extracted):
     assert found["c1_top/c1_bot"] == pytest.approx(shift, abs=0.002)
     assert found["dummies"] == pytest.approx(36.06 / 29 - shift, abs=0.002)
     assert not judge("caparray_cds", offsets(units))[0]
+
+
+def test_command_on_the_deleted_dummy(extracted, capsys):
+    case = extracted("caparray_cds", "no_dummy")
+    assert main(["--build", str(case.build), "caparray_cds"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == \
+        "check-centroid: FAIL caparray_cds, worst dummies at 0.662 um (limit 0.05 um)"
 
 
 def test_missing_extraction_fails(tmp_path, capsys):

@@ -20,21 +20,21 @@ PORTS = {"vss", "s_top", "s_bot"}
 
 @pytest.mark.parametrize("cell,dummies", [("caparray_cds", 30), ("caparray_lp", 26)])
 def test_clean_arrays_pass(extracted, cell, dummies):
-    units, ports = extracted(cell)
+    units, ports, _ = extracted(cell)
     passed, lines = judge(cell, units, ports, "vss")
     assert passed, lines
     assert f"{dummies} dummies on vss" in lines[0]
 
 
 def test_deleted_dummy_fails(extracted):
-    units, ports = extracted("caparray_cds", "no_dummy")
+    units, ports, _ = extracted("caparray_cds", "no_dummy")
     passed, lines = judge("caparray_cds", units, ports, "vss")
     assert not passed
     assert any("no unit at row 0 column 4" in line for line in lines)
 
 
 def test_cut_inner_link_fails(extracted):
-    units, ports = extracted("caparray_cds", "inner_link_cut")
+    units, ports, _ = extracted("caparray_cds", "inner_link_cut")
     passed, lines = judge("caparray_cds", units, ports, "vss")
     assert not passed
     assert [l for l in lines if "not both on vss" in l] == [
@@ -42,7 +42,7 @@ def test_cut_inner_link_fails(extracted):
 
 
 def test_ring_opened_twice_fails(extracted):
-    units, ports = extracted("caparray_cds", "ring_opened")
+    units, ports, _ = extracted("caparray_cds", "ring_opened")
     passed, lines = judge("caparray_cds", units, ports, "vss")
     assert not passed
     for column in (3, 4, 5):
@@ -52,7 +52,7 @@ def test_ring_opened_twice_fails(extracted):
 
 def test_one_ring_link_cut_leaves_every_dummy_on_vss(extracted):
     # the ring is a closed loop of links, so one cut leaves every dummy tied through the other way round
-    units, ports = extracted("caparray_cds", "ring_link_cut")
+    units, ports, _ = extracted("caparray_cds", "ring_link_cut")
     passed, lines = judge("caparray_cds", units, ports, "vss")
     assert passed, lines
     assert "30 dummies on vss" in lines[0]
@@ -116,6 +116,17 @@ def test_no_core_fails():
         faults(grid(2, 5), PORTS, "vss")
     with pytest.raises(CheckError, match="no unit capacitor"):
         faults([], PORTS, "vss")
+
+
+@pytest.mark.parametrize("variant,says", [
+    (None, "check-dummies: PASS caparray_cds, 0 faults"),
+    ("no_dummy", "check-dummies: FAIL caparray_cds, 1 fault"),
+    ("inner_link_cut", "check-dummies: FAIL caparray_cds, 1 fault"),
+])
+def test_command_on_the_variants(extracted, capsys, variant, says):
+    case = extracted("caparray_cds", variant)
+    assert main(["--build", str(case.build), "--dummy-net", "vss", "caparray_cds"]) == (variant is not None)
+    assert capsys.readouterr().out.splitlines()[-1] == says
 
 
 def test_missing_extraction_fails(tmp_path, capsys):

@@ -8,10 +8,13 @@ from conftest import built
 
 
 @pytest.fixture(scope="module")
-def clean(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("caparray_cds")
-    assert extract(built("caparray_cds"), folder) == "caparray_cds"
-    return folder
+def clean(extracted):
+    return extracted("caparray_cds").build / "checks" / "caparray_cds"
+
+
+def test_extract_names_the_cell(tmp_path):
+    assert extract(built("caparray_cds"), tmp_path) == "caparray_cds"
+    assert (tmp_path / "caparray_cds.ext").is_file() and (tmp_path / "unit.txt").is_file()
 
 
 @pytest.fixture

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import CheckError
+from . import CheckError, run_cells
 from .units import Unit, read_units
 
 LIMIT_UM = 0.05
@@ -68,17 +68,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--build", default="build", type=Path)
     args = parser.parse_args(argv)
 
-    status = 0
-    for cell in args.cells:
-        try:
-            units, _ = read_units(args.build / "checks" / cell, cell)
-            passed, lines = judge(cell, offsets(units))
-        except CheckError as error:
-            passed, lines = False, [f"check-centroid: FAIL {cell}, cannot judge: {error}"]
-        print("\n".join(lines))
-        status |= not passed
-    return status
+    def judge_cell(cell: str) -> tuple[bool, list[str]]:
+        units, _ = read_units(args.build / "checks" / cell, cell)
+        return judge(cell, offsets(units))
 
+    return run_cells("check-centroid", args.cells, judge_cell)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import CheckError
+from . import CheckError, run_cells
 from .units import Unit, read_units
 
 # units are placed on the 5 nm grid, so a site's centres agree far closer than this
@@ -86,17 +86,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--dummy-net", default="vss")
     args = parser.parse_args(argv)
 
-    status = 0
-    for cell in args.cells:
-        try:
-            units, ports = read_units(args.build / "checks" / cell, cell)
-            passed, lines = judge(cell, units, ports, args.dummy_net)
-        except CheckError as error:
-            passed, lines = False, [f"check-dummies: FAIL {cell}, cannot judge: {error}"]
-        print("\n".join(lines))
-        status |= not passed
-    return status
+    def judge_cell(cell: str) -> tuple[bool, list[str]]:
+        units, ports = read_units(args.build / "checks" / cell, cell)
+        return judge(cell, units, ports, args.dummy_net)
 
+    return run_cells("check-dummies", args.cells, judge_cell)
 
 if __name__ == "__main__":
     sys.exit(main())

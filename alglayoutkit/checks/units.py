@@ -68,6 +68,14 @@ class Extraction:
 def flatten(gds: Path, folder: Path) -> str:
     # Flatten in KLayout, not with Magic's flatten: after Magic's own, every signal
     # unit's top plate was extracted as a net of its own, cut from its metal5 wire.
+    layout, top = read_gds(gds)
+    top.flatten(-1, True)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "flat.gds"))
+    return top.name
+
+
+def read_gds(gds: Path):
     import klayout.db as db
 
     if not gds.is_file():
@@ -80,10 +88,7 @@ def flatten(gds: Path, folder: Path) -> str:
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{gds} holds {len(tops)} top cells, not one")
-    tops[0].flatten(-1, True)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / "flat.gds"))
-    return tops[0].name
+    return layout, tops[0]
 
 
 def extract(gds: Path, folder: Path) -> str:
@@ -181,14 +186,7 @@ def _device(words: list[str], where: str, unit_um: float):
 def capm_boxes(flat_gds: Path) -> list[tuple[float, float, float, float]]:
     import klayout.db as db
 
-    if not flat_gds.is_file():
-        raise CheckError(f"{flat_gds} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(flat_gds))
-    except RuntimeError as error:
-        raise CheckError(f"{flat_gds} cannot be read: {error}") from None
-    top = layout.top_cells()[0]
+    layout, top = read_gds(flat_gds)
     layer = layout.find_layer(*CAPM)
     if layer is None:
         return []
