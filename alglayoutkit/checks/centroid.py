@@ -53,8 +53,10 @@ def worst(found: list[GroupCentroid]) -> GroupCentroid:
 
 
 def judge(cell: str, found: list[GroupCentroid], limit_um: float = LIMIT_UM) -> tuple[bool, list[str]]:
-    lines = [f"centroid {cell} {g.name}: {g.units} unit{'s' if g.units > 1 else ''}, {g.cap_ff:.1f} fF, {g.offset_um:.3f} um from the array's centroid"
-             for g in found]
+    lines = []
+    for g in found:
+        count = f"{g.units} unit{'s' if g.units > 1 else ''}"
+        lines.append(f"centroid {cell} {g.name}: {count}, {g.cap_ff:.1f} fF, {g.offset_um:.3f} um from the array's centroid")
     far = worst(found)
     passed = far.offset_um <= limit_um
     verdict = "PASS" if passed else "FAIL"
@@ -73,6 +75,7 @@ def main(argv: list[str] | None = None) -> int:
         return judge(cell, offsets(units))
 
     return run_cells("check-centroid", args.cells, judge_cell)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -92,5 +92,6 @@ def main(argv: list[str] | None = None) -> int:
 
     return run_cells("check-dummies", args.cells, judge_cell)
 
+
 if __name__ == "__main__":
     sys.exit(main())
