@@ -78,7 +78,7 @@ Each check starts from the same extraction (`alglayoutkit/checks/units.py`). The
 | `make check-centroid` | the capacitance-weighted centroid of every group, the dummies counted as one group, lies within 0.05 um of the centroid of all units |
 | `make check-dummies` | the unit centres form a grid of even pitch with a unit on every site, every site of the outer rows and columns holds a dummy, every dummy has both plates on `vss`, and `vss` is a port |
 
-Both print one line for each group or fault and end on a line `check-centroid: PASS CELL` or `check-dummies: FAIL CELL, N faults`. A check that cannot read its GDS or extraction, or finds a plate with no capacitor, prints `cannot judge` and fails.
+Both print one line for each group or fault, and each cell's last line begins with the verdict, for example `check-centroid: PASS caparray_cds` or `check-dummies: FAIL caparray_cds, 1 fault`. A check that cannot read its GDS or extraction, or finds a plate with no capacitor, prints `cannot judge` and fails.
 
 On the clean arrays every group of both arrays lies 0.000 um from the centroid, and the dummy check finds 30 dummies on `vss` in `caparray_cds` and 26 in `caparray_lp`. The tests also run both checks on our own variants of `caparray_cds`, each a Tcl script in `tests/cases/` that edits the built GDS:
 
