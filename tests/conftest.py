@@ -1,5 +1,4 @@
 import csv
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -24,11 +23,10 @@ def built(cell: str) -> Path:
 
 def run_magic(script: Path, folder: Path, **env: str) -> None:
     """Run one of our Tcl cases in folder; env reaches the script as $env(NAME)."""
+    from alglayoutkit.checks.units import run_magic as magic
+
     folder.mkdir(parents=True, exist_ok=True)
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                          cwd=folder, env=dict(os.environ, **env), stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, timeout=600)
+    done = magic(script, folder, env)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
 
 

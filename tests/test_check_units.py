@@ -68,57 +68,34 @@ def test_missing_extraction_fails(tmp_path):
         read_units(tmp_path, "caparray_cds")
 
 
-def test_garbled_size_fails(copy):
-    edit_ext(copy, lambda t: t.replace("w=1384", "w=13x4", 1))
-    with pytest.raises(CheckError, match="no whole w and l"):
-        read_units(copy, "caparray_cds")
-
-
-def test_extracted_size_against_drawn(copy):
-    edit_ext(copy, lambda t: t.replace("w=1384", "w=1380", 1))
-    with pytest.raises(CheckError, match="extracted 6.9 by 6.92 um but drawn 6.92 by 6.92 um"):
-        read_units(copy, "caparray_cds")
-
-
 def test_extracted_size_just_inside_drawn(copy):
     edit_ext(copy, lambda t: t.replace("w=1384", "w=1383", 1))
     units, _ = read_units(copy, "caparray_cds")
     assert sorted({u.w for u in units}) == [6.915, 6.92]
 
 
-def test_truncated_between_lines_fails(copy):
-    edit_ext(copy, lambda t: "\n".join(t.splitlines()[:-10]) + "\n")
-    with pytest.raises(CheckError, match="10 drawn MIM plates have no extracted capacitor"):
-        read_units(copy, "caparray_cds")
+# a garbled, truncated or foreign extraction, and what the check must say of it
+BAD_EXTRACTIONS = {
+    "garbled_size": (lambda t: t.replace("w=1384", "w=13x4", 1), "no whole w and l"),
+    "size_past_drawn": (lambda t: t.replace("w=1384", "w=1380", 1),
+                        "extracted 6.9 by 6.92 um but drawn 6.92 by 6.92 um"),
+    "truncated_between_lines": (lambda t: "\n".join(t.splitlines()[:-10]) + "\n",
+                                "10 drawn MIM plates have no extracted capacitor"),
+    "truncated_within_a_line": (lambda t: t[: t.rindex("device") + 60], "line 85"),
+    "unknown_device": (lambda t: t.replace("csubckt sky130_fd_pr__cap_mim_m3_1 ", "csubckt sky130_fd_pr__cap_mim_m3_2 ", 1),
+                       "not a unit capacitor"),
+    "third_terminal": (lambda t: t.replace('"vss" 0 23917856,55464', '"vss" 0 0 "vss" 0 23917856,55464', 1),
+                       "two terminals"),
+    "other_technology": (lambda t: t.replace("tech sky130A", "tech nokit"), "'nokit' is not sky130A"),
+    "missing_scale": (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("scale")), "no scale line"),
+}
 
 
-def test_truncated_within_a_line_fails(copy):
-    edit_ext(copy, lambda t: t[: t.rindex("device") + 60])
-    with pytest.raises(CheckError, match="line 85"):
-        read_units(copy, "caparray_cds")
-
-
-def test_unknown_device_fails(copy):
-    edit_ext(copy, lambda t: t.replace("csubckt sky130_fd_pr__cap_mim_m3_1 ", "csubckt sky130_fd_pr__cap_mim_m3_2 ", 1))
-    with pytest.raises(CheckError, match="not a unit capacitor"):
-        read_units(copy, "caparray_cds")
-
-
-def test_third_terminal_fails(copy):
-    edit_ext(copy, lambda t: t.replace('"vss" 0 23917856,55464', '"vss" 0 0 "vss" 0 23917856,55464', 1))
-    with pytest.raises(CheckError, match="two terminals"):
-        read_units(copy, "caparray_cds")
-
-
-def test_other_technology_fails(copy):
-    edit_ext(copy, lambda t: t.replace("tech sky130A", "tech nokit"))
-    with pytest.raises(CheckError, match="'nokit' is not sky130A"):
-        read_units(copy, "caparray_cds")
-
-
-def test_missing_scale_fails(copy):
-    edit_ext(copy, lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("scale")))
-    with pytest.raises(CheckError, match="no scale line"):
+@pytest.mark.parametrize("case", BAD_EXTRACTIONS)
+def test_bad_extraction_fails(copy, case):
+    change, says = BAD_EXTRACTIONS[case]
+    edit_ext(copy, change)
+    with pytest.raises(CheckError, match=says):
         read_units(copy, "caparray_cds")
 
 
@@ -129,7 +106,7 @@ def test_garbled_grid_unit_fails(copy, text):
         read_unit(copy / "unit.txt")
 
 
-def test_extraction_read_once_per_unit(clean):
+def test_extraction_grid_unit_and_devices(clean):
     extraction = read_ext(clean / "caparray_cds.ext", read_unit(clean / "unit.txt"))
     assert extraction.unit_um == 0.005
     assert len(extraction.devices) == 63

@@ -91,9 +91,8 @@ def read_gds(gds: Path):
     return layout, tops[0]
 
 
-def extract(gds: Path, folder: Path) -> str:
-    """Flatten the GDS, extract it with Magic in folder, and return the cell name."""
-    cell = flatten(gds, folder)
+def run_magic(script: Path, folder: Path, env: dict[str, str] | None = None) -> subprocess.CompletedProcess:
+    """Magic with the kit's rc file, in folder, on one Tcl script."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CheckError("PDK_ROOT is not set")
@@ -102,16 +101,21 @@ def extract(gds: Path, folder: Path) -> str:
         raise CheckError(f"{rcfile} is missing")
     if shutil.which("magic") is None:
         raise CheckError("magic is not on PATH")
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
+    try:
+        return subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, env=dict(os.environ, **(env or {})),
+                              capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"magic ran past {MAGIC_TIMEOUT_S} s on {script}") from None
 
+
+def extract(gds: Path, folder: Path) -> str:
+    """Flatten the GDS, extract it with Magic in folder, and return the cell name."""
+    cell = flatten(gds, folder)
     for stale in (f"{cell}.ext", "unit.txt"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "extract.tcl").write_text(EXTRACT_TCL % {"cell": cell})
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"]
-    try:
-        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"magic ran past {MAGIC_TIMEOUT_S} s on {gds}") from None
+    done = run_magic(Path("extract.tcl"), folder)
     (folder / "extract.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not (folder / f"{cell}.ext").is_file():
         raise CheckError(f"magic could not extract {gds}, see {folder / 'extract.log'}")
