@@ -19,3 +19,7 @@ class Cell:
     def build(self, root: Path) -> None:
         self.layout(f"../gds/{self.name}.gds").write(root / "mag" / f"{self.name}.tcl")
         self.netlist().write(root / "spice" / f"{self.name}.spice")
+
+    def parts(self) -> list["Cell"]:
+        """The primitives drawn in this cell, which our layout checks judge."""
+        return [self]

@@ -39,6 +39,9 @@ CELLS = {
     "resarray": resarray,
 }
 
+# built as an input of the ring check only: a ring alone holds no device for LVS to match
+CHECK_INPUTS = {"guardring"}
+
 # blocks with a netlist and no layout yet
 BLOCKS = {
     "opamp": opamp,
@@ -46,8 +49,9 @@ BLOCKS = {
 }
 
 
-def unringed(cell):
-    return cell.inner if isinstance(cell, Ringed) else cell
+def holding(kinds: type | tuple[type, ...]) -> list[str]:
+    """Every cell that draws a primitive of these kinds, inside rings or a block included."""
+    return [name for name, make in CELLS.items() if any(isinstance(part, kinds) for part in make().parts())]
 
 
 def ring_spec(name: str) -> str | None:
@@ -65,6 +69,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--build", default="build", help="build folder")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--list", action="store_true", help="print the cell names")
+    parser.add_argument("--list-signoff", action="store_true", help="print the cells that are signed off")
     parser.add_argument("--list-arrays", action="store_true", help="print the capacitor arrays' names")
     parser.add_argument("--list-switches", action="store_true", help="print the switches' names")
     parser.add_argument("--list-rings", action="store_true", help="print each ringed cell with its rings' nets")
@@ -75,17 +80,20 @@ def main(argv: list[str] | None = None) -> int:
     if args.list:
         print(" ".join(CELLS))
         return 0
+    if args.list_signoff:
+        print(" ".join(name for name in CELLS if name not in CHECK_INPUTS))
+        return 0
     if args.list_arrays:
-        print(" ".join(name for name, make in CELLS.items() if isinstance(make(), CapArray)))
+        print(" ".join(holding(CapArray)))
         return 0
     if args.list_switches:
-        print(" ".join(name for name, make in CELLS.items() if isinstance(make(), Tgate)))
+        print(" ".join(holding(Tgate)))
         return 0
     if args.list_blocks:
         print(" ".join(BLOCKS))
         return 0
     if args.list_fets:
-        print(" ".join(name for name in CELLS if isinstance(unringed(CELLS[name]()), (DiffPair, Mirror))))
+        print(" ".join(holding((DiffPair, Mirror))))
         return 0
     if args.list_rings:
         print(" ".join(spec for spec in map(ring_spec, CELLS) if spec))

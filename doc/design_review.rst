@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began. This is our own table of what that review found, how the plan changed and what covers each finding in the project today. A finding whose test or run does not exist yet says so and keeps its row in ``signoff/pending``.
+The plan was reviewed once before design work began and read twice more since. These are our own tables of what each reading found, how the plan changed and what covers each finding in the project today. A finding whose test or run does not exist yet says so and keeps its row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -112,6 +112,56 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - holds by charge balance
      - A2 is sized so that 2 Vos2 plus charge injection stays within 13 mV at 3 sigma, and a characterisation run of mismatch samples at 1.62 V uses baselines of +-30 mV.
      - Not built yet (``tests:review2_a2_offset_trim``).
+
+Findings of the third reading
+-----------------------------
+
+After the op-amp and the bias block landed as schematics, the remaining plan was read again against their figures, and the op-amp was simulated a second time with decks written apart from ours. That reading also ran a start-up case and a mutation draw on the landed layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - 1
+     - The channel supply at ff_85 comes to 79.6 uA against the 80 uA row, with 2.2 uA for the switches' clock inverters where we counted 1 uA.
+     - serious
+     - At least 3 uA out at ff_85 before the op-amp and bias are drawn, from the replica's standing copy and the cascode-bias branches, and the clock current measured on the extracted switch.
+     - Not done yet (``tests:review3_clock_current``). ``reports/opamp_sizing.md`` still gives 79.0 uA at ff_85 with the clock inverters at 1 uA.
+   * - 2
+     - A stripped channel ran at 1.5 to 2.2 CPU-seconds per simulated microsecond, so the channel benches would not fit CI on two cores.
+     - serious
+     - The rate is measured on a deck with the real op-amps, bias, switches and d_cosim, the master clock stays digital, and the sweep's steps take 10 cycles.
+     - Not built yet: the channel deck (``channel:*``). ``reports/cpu.md`` holds the CI parts of today.
+   * - 3
+     - A2 settles behind A1 in the transfer, 0.074 % left at ss_0 against the 0.02 % that each was given.
+     - moderate
+     - The budget counts the cascade, and a channel run of the reset and transfer with the real switches at ss_0 comes early.
+     - Not built yet (``release3:cds_sclp``, ``channel:*``).
+   * - 4
+     - The reference-side NMOS cascode m3 sits at the edge of saturation at ss_0 (55 mV across it, vdsat 65 mV), which also gives the 41.8 dB PSRR at ff_85 and 1.62 V.
+     - serious
+     - Every cascode keeps 50 mV over its vdsat at every op-amp corner and crossing, by a lower ``vcn`` or a mirror of less source-gate voltage.
+     - Not done yet: the operating-point bench does not exist (``tests:review3_cascode_headroom``), and the PSRR miss stands (``tests:opamp_psrr_crossings``).
+   * - 5
+     - The power-up bench passes with the start-up device removed, because from 0 V the PMOS gates start low and the core starts alone.
+     - serious
+     - A start from the zero-current state in the power-up bench, and the removed start-up as a planted fault of the op-amp configuration.
+     - Not done yet (``tests:bias_startup_removed``).
+   * - 6
+     - A guard ring alone holds no device, so signoff's LVS refuses it and the primitives configuration could never end on SIGNOFF PASS.
+     - moderate
+     - A ring is signed off inside every cell it surrounds and proved closed by the ring check. The ring alone is not a signed-off cell.
+     - ``signoff/primitives.toml`` lists the ringed cells and not ``guardring``, whose LVS row is gone from ``signoff/pending``. The ringed cells pass LVS, ``make check-rings`` passes every ring, and the run ends on SIGNOFF PASS (``README.md``, ``doc/guardring.md``).
+   * - 7
+     - A dummy deleted from the ringed CDS array passed DRC, LVS, extraction, the ratio rows and our own checks, which covered only the bare arrays.
+     - serious
+     - The centroid and dummy checks cover every built array, ringed ones and those inside blocks included.
+     - ``make check-centroid`` and ``make check-dummies`` run on every cell that ``--list-arrays`` names, taken from the primitives each cell draws. ``tests/test_check_ringed_arrays.py`` fails both checks on the deleted ring dummy at row 6, column 0 and on a ring whose array is missing, and ``tests/faults/ring_dummy_deleted.patch`` is caught by both in ``signoff run signoff/primitives.toml`` (``doc/caparray.md``).
 
 Notes on the first landing
 --------------------------

@@ -135,4 +135,4 @@ def test_lp_array_shape():
 
 def test_cli_lists_the_arrays(capsys):
     assert main(["--list-arrays"]) == 0
-    assert capsys.readouterr().out.split() == ["caparray_cds", "caparray_lp"]
+    assert capsys.readouterr().out.split() == ["caparray_cds", "caparray_lp", "caparray_cds_ring"]

@@ -100,4 +100,4 @@ def test_unknown_kit_fails():
 
 def test_cli_lists_the_switches(capsys):
     assert main(["--list-switches"]) == 0
-    assert capsys.readouterr().out.split() == ["tgate"]
+    assert capsys.readouterr().out.split() == ["tgate", "tgate_ring"]

@@ -107,6 +107,8 @@ class Guarded(Protocol):
 
     def netlist(self) -> Netlist: ...
 
+    def parts(self) -> list[Cell]: ...
+
 
 @dataclass
 class Ringed(Cell):
@@ -133,6 +135,9 @@ class Ringed(Cell):
 
     def outline(self) -> Rect:
         return self.ring.outline()
+
+    def parts(self) -> list[Cell]:
+        return self.inner.parts()
 
     def draw(self, s: TclScript) -> None:
         self.inner.draw(s)

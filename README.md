@@ -8,7 +8,7 @@ The primitives of the first release are built, each signed off on its own.
 |---|---|---|
 | `caparray_cds`, `caparray_lp` | MIM unit arrays of the CDS (C1, C2, Ct) and of the low-pass stage (C3, Cr, C4), common centroid in a full dummy ring | [doc/caparray.md](doc/caparray.md) |
 | `tgate` | transmission-gate switch with half-size dummies on both sides and its own clock inverters | [doc/tgate.md](doc/tgate.md) |
-| `guardring`, `tgate_ring`, `caparray_cds_ring` | a p-tap ring inside an n-well ring, alone and around the switch and the CDS array | [doc/guardring.md](doc/guardring.md) |
+| `tgate_ring`, `caparray_cds_ring` | the switch and the CDS array, each inside a p-tap ring and an n-well ring | [doc/guardring.md](doc/guardring.md) |
 | `diffpair_id_ring`, `diffpair_cc_ring` | the op-amp's NMOS input pair, interdigitated in one row or cross-coupled in two, dummies at both ends, inside its guard rings | [doc/diffpair.md](doc/diffpair.md) |
 | `mirror_n`, `mirror_p` | one-to-one low-voltage cascode mirrors with dummies at both ends of every row | [doc/mirror.md](doc/mirror.md) |
 | `resarray` | 19 res_xhigh_po units of 500 kohm for the R-2R trim DAC, a dummy at each end | [doc/resarray.md](doc/resarray.md) |
@@ -20,13 +20,13 @@ The op-amp of A1 and A2 (`alglayoutkit/blocks/opamp.py`) and the constant-gm bia
     make
     make test
 
-`make` installs what is missing into a project environment (`.venv`), builds every layout and netlist from source into `build/`, and runs `signoff run signoff/primitives.toml`, ending on its verdict. At commit 4fa7e5d that last line read
+`make` installs what is missing into a project environment (`.venv`), builds every layout and netlist from source into `build/`, and runs `signoff run signoff/primitives.toml`, ending on its verdict. At commit COMMIT that last line read
 
-    SIGNOFF OPEN primitives (not signed off): 5 passed; open: lvs; not applicable: lef, rebuilt, goals
+    VERDICT
 
-which is not a sign-off. The one open item is the LVS of the standalone `guardring`, which signoff refuses because the cell holds no device; `signoff/pending` gives the reason and what stands in for it. `make signoff-opamp` runs `signoff run signoff/opamp.toml`. `make test` runs pytest, and `make crossings` runs `signoff/primitives_crossings.toml` and `signoff/opamp_crossings.toml` at the crossing corners outside CI ([reports/crossings.md](reports/crossings.md)).
+A guard ring is signed off inside every cell it surrounds, where LVS sees its ports with the cell's devices, and `make check-rings` proves it closed. A ring alone holds no device for LVS to match, so it is not a signed-off cell: the standalone `guardring` is built only as an input of the ring check. `make signoff-opamp` runs `signoff run signoff/opamp.toml`. `make test` runs pytest, and `make crossings` runs `signoff/primitives_crossings.toml` and `signoff/opamp_crossings.toml` at the crossing corners outside CI ([reports/crossings.md](reports/crossings.md)).
 
-`make checks` runs our own layout checks on the built cells:
+`make checks` runs our own layout checks on the built cells. The arrays, switches and transistor rows are judged wherever they are drawn, bare, inside their rings, or placed in a block, as the CLI lists them (`--list-arrays`, `--list-switches`, `--list-fets`).
 
 | target | passes when |
 |---|---|

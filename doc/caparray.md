@@ -69,7 +69,7 @@ Mismatch is not simulated, because the locked primitive rows carry no samples.
 
 ## Layout checks
 
-Extraction and LVS cannot see where a unit sits, and LVS drops a shorted dummy whatever net it is on. Two checks of our own read the built GDS instead. `make checks` runs both on every array that the library builds.
+Extraction and LVS cannot see where a unit sits, and LVS drops a shorted dummy whatever net it is on. Two checks of our own read the built GDS instead. `make checks` runs both on every cell that draws an array, which `python -m alglayoutkit --list-arrays` names: the bare arrays, `caparray_cds_ring`, and any later block that places an array. The list is taken from the primitives each cell draws (`Cell.parts`), so a new ringed array or block joins it without an edit to the Makefile.
 
 Each check starts from the same extraction (`alglayoutkit/checks/units.py`). The built GDS is flattened with the klayout package, and Magic extracts the flat copy into `build/checks/CELL/`. Every extracted capacitor is paired with the drawn MIM plate at its position, which must have the extracted size, and takes its two nets from the extraction. So a unit's group comes from its connectivity alone: the units that share a top and a bottom net form a group, and every unit whose plates are on one net is a dummy. Nothing is taken from the generator's placement.
 
@@ -94,3 +94,12 @@ The deleted dummy agrees with the hand figure. The unit 36.06 um below the centr
 The last variant passes because the ring is a closed loop of links (metal3 along the top and bottom rows, metal4 up the side columns). One cut leaves every dummy tied to `vss` the other way round, and the extraction shows all 30 on `vss`. The ring opens only with two cuts, as in the third variant.
 
 The same deletion is planted as `tests/faults/dummy_deleted.patch`, which two `[[fault]]` entries of `signoff/primitives.toml` run against `make check-centroid` and `make check-dummies`.
+
+The ringed array is judged the same way, and the checks once covered only the bare arrays. A dummy deleted from `caparray_cds_ring` alone then passed DRC, LVS, extraction, the ratio rows and both checks. Two variants of the ringed cell are now in the tests:
+
+| variant | centroid | dummies |
+|---|---|---|
+| ring dummy at row 6, column 0 deleted | fail, dummies 0.988 um and every signal group 0.869 um off | fail, no unit at that site |
+| every unit deleted, rings and wiring left | fail, cannot judge: no unit capacitor | fail, cannot judge: no unit capacitor |
+
+The corner unit lies 53.85 um from the centre (40 um across and three rows of 12.02 um up), so the hand figures are 53.85/62 = 0.869 um and 53.85/29 - 53.85/62 = 0.988 um. A third test strips the capacitors from the ringed cell's extraction, and both checks fail on 63 drawn plates that have no extracted capacitor. The deletion inside the rings is planted as `tests/faults/ring_dummy_deleted.patch`, which leaves the bare array whole, and two more `[[fault]]` entries run it against both checks.

@@ -2,11 +2,10 @@
 
 Every block of the channel sits inside two guard rings. The inner one is a p-tap ring that holds the substrate around the block at ground, so substrate current from a neighbour is collected before it reaches the block and the block's own injection is collected before it leaves. The outer one is an n-well ring with n-tap, tied to the supply at the level above, which collects the electrons that travel in the substrate as minority carriers and would pass under a p-tap ring. Both rings are closed on every side, and each carries its tap, a row of contacts, local interconnect, a second row of contacts and metal1 along its whole length, so the ring is a low-resistance loop at every point.
 
-`primitives/guardring.py` draws the pair around any rectangle (`GuardRing`) or around a cell (`Ringed`), which draws the cell and then the rings around its outline.
+`primitives/guardring.py` draws the pair around any rectangle (`GuardRing`) or around a cell (`Ringed`), which draws the cell and then the rings around its outline. A ring is signed off inside every cell it surrounds, where LVS sees its ports with the devices of the cell, and `make check-rings` shows that it is closed. A ring alone holds no device, so LVS has nothing to match in it and it is not a signed-off cell. The standalone `guardring`, two rings around an empty 10 by 10 um area with the ports `vsub` and `vnw`, is still built as an input of the ring check and its tests.
 
 | cell | holds | ports |
 |---|---|---|
-| `guardring` | the two rings around an empty 10 by 10 um area | `vsub` (p-tap ring), `vnw` (n-well ring) |
 | `tgate_ring` | `tgate` inside the rings | `a`, `b`, `phi`, `vdd`, `vss`, `vnw` |
 | `caparray_cds_ring` | `caparray_cds` inside the rings | the array's ports, `vsub`, `vnw` |
 
@@ -37,7 +36,7 @@ The areas are those of `signoff run signoff/primitives.toml` at commit d4f63bb.
 
 ## Sign-off
 
-In that run every ring cell passed DRC in Magic's full rules and in KLayout's deck, and its extraction. `tgate_ring` and `caparray_cds_ring` passed LVS with the devices of the cell inside (14 and 63). signoff's LVS refuses `guardring`, because its schematic holds no device, so that item stands on `signoff/pending` with a reason that begins with 'tool:'. In its place, `make check-rings` judges the standalone ring like the others, and a test extracts it with Magic and finds the ports `vsub` and `vnw` and no device.
+`signoff/primitives.toml` lists the ringed cells and not the ring alone. In `signoff run signoff/primitives.toml` at COMMIT every ringed cell passed DRC in Magic's full rules and in KLayout's deck, LVS with the devices of the cell inside (14 in `tgate_ring`, 63 in `caparray_cds_ring`) and the ports of its rings, and its extraction, and the run ended on SIGNOFF PASS. `make check-rings` judges the standalone ring like the others, and a test extracts it with Magic and finds the ports `vsub` and `vnw` and no device.
 
 ## Ring check
 
