@@ -20,11 +20,15 @@ The op-amp of A1 and A2 (`alglayoutkit/blocks/opamp.py`) and the constant-gm bia
     make
     make test
 
-`make` installs what is missing into a project environment (`.venv`), builds every layout and netlist from source into `build/`, and runs `signoff run signoff/primitives.toml`, ending on its verdict. At commit COMMIT that last line read
+`make` installs what is missing into a project environment (`.venv`), builds every layout and netlist from source into `build/`, and runs `signoff run signoff/primitives.toml`, ending on its verdict. At commit d7ea515 that last line read
 
-    VERDICT
+    SIGNOFF PASS primitives: 6 passed; not applicable: lef, rebuilt, goals
 
-A guard ring is signed off inside every cell it surrounds, where LVS sees its ports with the cell's devices, and `make check-rings` proves it closed. A ring alone holds no device for LVS to match, so it is not a signed-off cell: the standalone `guardring` is built only as an input of the ring check. `make signoff-opamp` runs `signoff run signoff/opamp.toml`. `make test` runs pytest, and `make crossings` runs `signoff/primitives_crossings.toml` and `signoff/opamp_crossings.toml` at the crossing corners outside CI ([reports/crossings.md](reports/crossings.md)).
+which is the primitives' sign-off.
+
+A guard ring is signed off inside every cell it surrounds, where LVS sees its ports with the cell's devices, and `make check-rings` proves it closed. A ring alone holds no device for LVS to match, so it is not a signed-off cell: the standalone `guardring` is built only as an input of the ring check.
+
+`make signoff-opamp` runs `signoff run signoff/opamp.toml`. `make test` runs pytest, and `make crossings` runs `signoff/primitives_crossings.toml` and `signoff/opamp_crossings.toml` at the crossing corners outside CI ([reports/crossings.md](reports/crossings.md)).
 
 `make checks` runs our own layout checks on the built cells. The arrays, switches and transistor rows are judged wherever they are drawn, bare, inside their rings, or placed in a block, as the CLI lists them (`--list-arrays`, `--list-switches`, `--list-fets`).
 

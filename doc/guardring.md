@@ -36,7 +36,7 @@ The areas are those of `signoff run signoff/primitives.toml` at commit d4f63bb.
 
 ## Sign-off
 
-`signoff/primitives.toml` lists the ringed cells and not the ring alone. In `signoff run signoff/primitives.toml` at COMMIT every ringed cell passed DRC in Magic's full rules and in KLayout's deck, LVS with the devices of the cell inside (14 in `tgate_ring`, 63 in `caparray_cds_ring`) and the ports of its rings, and its extraction, and the run ended on SIGNOFF PASS. `make check-rings` judges the standalone ring like the others, and a test extracts it with Magic and finds the ports `vsub` and `vnw` and no device.
+`signoff/primitives.toml` lists the ringed cells and not the ring alone. In `signoff run signoff/primitives.toml` at commit d7ea515 every ringed cell passed DRC in Magic's full rules and in KLayout's deck, LVS with the devices of the cell inside (14 in `tgate_ring`, 63 in `caparray_cds_ring`) and the ports of its rings, and its extraction, and the run ended on SIGNOFF PASS. `make check-rings` judges the standalone ring like the others, and a test extracts it with Magic and finds the ports `vsub` and `vnw` and no device.
 
 ## Ring check
 
