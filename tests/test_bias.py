@@ -61,14 +61,14 @@ def test_unknown_kit_fails():
         Bias(kit="nokit")
 
 
-def case(name: str, deck: str | None = None) -> str:
+def case(name: str, deck: str | None = None, bench: str = "reset") -> str:
     """A copy of the op-amp configuration under build/cases that reads its netlists from build/cases/NAME."""
     folder = ROOT / "build" / "cases" / name
     config = ROOT / "build" / "cases" / f"{name}.toml"
     text = (ROOT / CONFIG).read_text().replace('schematic = "build/spice/{cell}.spice"',
                                                f'schematic = "build/cases/{name}/spice/{{cell}}.spice"')
     if deck:
-        text = text.replace('deck = "benches/opamp/reset.sp"', f'deck = "{deck}"')
+        text = text.replace(f'deck = "benches/opamp/{bench}.sp"', f'deck = "{deck}"')
     config.parent.mkdir(parents=True, exist_ok=True)
     config.write_text(text)
     (folder / "spice").mkdir(parents=True, exist_ok=True)
@@ -97,7 +97,6 @@ def test_garbled_bias_netlist_fails():
     assert done.returncode != 0
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as tests:bias_startup_removed")
 def test_start_up_removed_leaves_no_current(tmp_path):
     shutil.copytree(ROOT / "alglayoutkit", tmp_path / "alglayoutkit")
     patch = ROOT / "tests" / "faults" / "startup_removed.patch"
@@ -141,3 +140,35 @@ def test_reset_without_precharge_leaves_far_more():
     falling = abs(bare["tt_27"]["residual_falling_mv"])
     assert falling > 2.0
     assert falling > 20 * abs(precharged["tt_27"]["residual_falling_mv"])
+
+
+def powerup_variant(name: str, old: str, new: str) -> str:
+    """The power-up bench with one edit, in a configuration of its own."""
+    text = (ROOT / "benches" / "opamp" / "powerup.sp").read_text()
+    assert text.count(old) == 1
+    deck = ROOT / "build" / "cases" / f"{name}.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(text.replace(old, new))
+    return case(name, str(deck.relative_to(ROOT)), "powerup")
+
+
+@pytest.mark.parametrize("ratios", [(0.91, 0.95, 0.99), (0.99, 0.91, 0.95), (0.95, 0.99, 0.91)])
+def test_powerup_reports_the_least_of_the_three(ratios):
+    names = ("ratio_fast", "ratio_slow", "ratio_held")
+    forced = "".join(f"let {name} = {value}\n" for name, value in zip(names, ratios))
+    config = powerup_variant(f"powerup_order_{ratios.index(min(ratios))}", "let least = ratio_fast\n",
+                             forced + "let least = ratio_fast\n")
+    _, printed = signoff_sim(config, "powerup", "--schematic", "--corner", "tt_27", misses=True)
+    assert printed["tt_27"]["bias_startup_ratio"] == pytest.approx(min(ratios))
+
+
+@pytest.mark.parametrize("old,new", [
+    ("meas tran bias_end find i(vsense) at=10u", "meas tran bias_end find i(vsense) at=20u"),
+    ("let const.currents[3] = bias_end", "let const.currents[3] = bias_held"),
+])
+def test_powerup_with_its_third_case_missing_fails(old, new):
+    config = powerup_variant("powerup_missing", old, new)
+    done = sim_fails(config, "powerup")
+    assert done.returncode != 0
+    assert "bias_startup_ratio" not in done.stdout.split("row ")[0]
+

@@ -23,8 +23,8 @@ def test_netlist_sizes_are_the_sizing(design):
 
 
 def test_supply_current(design):
-    # the stages, the unit's diode and two cascode-bias branches of a quarter unit
-    assert design.supply_a == pytest.approx(23.5e-6)
+    # the stages, the unit's diode and two cascode-bias branches of an eighth of a unit
+    assert design.supply_a == pytest.approx(23.25e-6)
 
 
 @pytest.mark.xfail(strict=True, reason="listed in signoff/pending as tests:opamp_gm2")
@@ -165,19 +165,35 @@ def test_psrr_stretch_row_at_every_corner():
     assert min(values) >= 50.0
 
 
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as tests:opamp_psrr_crossings")
 def test_psrr_stretch_row_at_the_crossings():
     values = psrr_values("signoff/opamp_crossings.toml")
     assert len(values) == 5
     assert min(values) >= 50.0
 
 
-def test_supplies_need_both_currents(tmp_path):
+LOG = "opamp_ua = 24.3\nbias_ua = 2.1\nibias_ua = 1.0\nboost_ua = 15.2\n"
+
+
+def test_supplies_read_every_current(tmp_path):
     from alglayoutkit.sizing.opamp import supplies
 
     (tmp_path / "tt_27").mkdir()
-    (tmp_path / "tt_27" / "run.log").write_text("opamp_ua = 24.3\n")
-    with pytest.raises(SizingError, match="bias_ua"):
+    (tmp_path / "tt_27" / "run.log").write_text(LOG)
+    assert supplies(tmp_path) == {"tt_27": {"opamp_ua": 24.3, "bias_ua": 2.1, "ibias_ua": 1.0, "boost_ua": 15.2}}
+
+
+@pytest.mark.parametrize("log,message", [
+    (LOG.replace("ibias_ua = 1.0\n", ""), "prints no ibias_ua"),
+    (LOG.replace("boost_ua = 15.2", "boost_ua = 1,5"), "boost_ua '1,5' is not a number"),
+    (LOG.replace("bias_ua = 2.1", "bias_ua = nan"), "bias_ua 'nan' is not a current drawn"),
+    (LOG.replace("opamp_ua = 24.3", "opamp_ua = -24.3"), "opamp_ua '-24.3' is not a current drawn"),
+])
+def test_supplies_fail_on_a_missing_or_garbled_current(tmp_path, log, message):
+    from alglayoutkit.sizing.opamp import supplies
+
+    (tmp_path / "tt_27").mkdir()
+    (tmp_path / "tt_27" / "run.log").write_text(log)
+    with pytest.raises(SizingError, match=message):
         supplies(tmp_path)
     with pytest.raises(SizingError, match="no loop-gain run"):
         supplies(tmp_path / "none")
@@ -186,10 +202,11 @@ def test_supplies_need_both_currents(tmp_path):
 def test_channel_share_by_hand():
     from alglayoutkit.sizing.opamp import channel_ua
 
-    # I = 1 uA: the block is 4.5 uA in the bench and 6.25 uA with A2's bias and the boost
-    share, channel = channel_ua(24.0, 4.5)
-    assert share == pytest.approx(24.0 + 6.25 / 2)
-    assert channel == pytest.approx(2 * share + 3.8 + 1.0)
+    # block 2.1 + 1.0 + 0.05 * 15.2 = 3.86 uA; 14 switches at 221 nA are 3.094 uA
+    block, share, channel = channel_ua({"opamp_ua": 24.3, "bias_ua": 2.1, "ibias_ua": 1.0, "boost_ua": 15.2})
+    assert block == pytest.approx(3.86)
+    assert share == pytest.approx(24.3 + 1.93)
+    assert channel == pytest.approx(2 * 26.23 + 3.8 + 3.094)
 
 
 def test_channel_supply_estimate_under_the_limit():
@@ -197,4 +214,7 @@ def test_channel_supply_estimate_under_the_limit():
 
     signoff_sim(CONFIG, "loopgain", "--schematic", "--corner", "ff_85")
     runs = supplies(ROOT / "build" / "signoff" / "opamp.sim.loopgain" / "spec" / "loopgain")
-    assert channel_ua(*runs["ff_85"])[1] <= CHANNEL_LIMIT_UA
+    channel = channel_ua(runs["ff_85"])[2]
+    assert channel <= CHANNEL_LIMIT_UA
+    # 3 uA under the third reading's 79.6 uA, before the op-amp and bias are drawn
+    assert channel <= 77.0

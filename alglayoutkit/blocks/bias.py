@@ -20,13 +20,14 @@ class BiasSizes:
     nmos: Size = Size(4.0, 2.0)
     ratio: int = 4
     pmos: Size = Size(2.0, 4.0)
-    resistor_l: float = 16.0
+    resistor_l: float = 60.0
+    # each output is this many repeats of the core's PMOS, so it carries the op-amp's unit current
+    output_repeats: int = 4
     replica: Size = Size(24.0, 0.5)
-    replica_units: int = 1
     boost_units: int = 15
-    # the replica's reference runs at half the core's current
-    copy: Size = Size(2.0, 8.0)
-    copy_diode: Size = Size(2.0, 2.0)
+    # the replica's reference runs at the core's current into a stack of nmos units, so each
+    # boost unit carries the output current and a copy of the stack, standing, a quarter of it
+    diode_stack: int = 4
     boost_switch: Size = Size(4.0, 0.15)
     pull_up: Size = Size(0.42, 20.0)
     pull_up_count: int = 5
@@ -34,7 +35,7 @@ class BiasSizes:
     kick: Size = Size(1.0, 1.0)
 
     def __post_init__(self):
-        for name in ("ratio", "replica_units", "boost_units", "pull_up_count"):
+        for name in ("ratio", "output_repeats", "diode_stack", "boost_units", "pull_up_count"):
             whole(name, getattr(self, name))
         if self.ratio < 2:
             raise LayoutError(f"ratio: {self.ratio} leaves the core without a gm to set")
@@ -42,16 +43,16 @@ class BiasSizes:
 
 @dataclass
 class Bias(Block):
-    """A beta multiplier of about 1 uA a branch, its copies, the replica level and a start-up.
+    """A beta multiplier of about 0.5 uA a branch, its copies, the replica level and a start-up.
 
     mn1 is the NMOS diode and mn2 the `ratio` times wider device on the resistor, each fed by a
-    PMOS of mp1 and mp2, the diode. mp3 and mp4 give the core's current to each op-amp's ibias.
-    The mn3 and mn4 units, mirrored from mn6, pull the core's current through mpr, one of
-    them all the time and all sixteen in phi3, when mpr is a copy of the op-amp's second stage at
-    its current density and vrep sits at the quiescent level of the first-stage output o1. In the
-    zero-current state mn1's gate is low, the
-    long PMOS chain ms1 pulls the start node up, and ms3 pulls the PMOS gates down until current
-    flows; then ms2 holds the start node low and the chain draws 10 to 25 nA.
+    PMOS of mp1 and mp2, the diode. mp3 and mp4 give twice the core's current to each op-amp's
+    ibias. mn3, a quarter unit, and the mn4 units, mirrored from mn6, pull current through mpr:
+    a quarter of the output current all the time and fifteen and a quarter times it in phi3,
+    when mpr is a copy of the op-amp's second stage at its current density and vrep sits at
+    the quiescent level of the first-stage output o1. In the zero-current state mn1's gate is
+    low, the long PMOS chain ms1 pulls the start node up, and ms3 pulls the PMOS gates down
+    until current flows; then ms2 holds the start node low and the chain draws 10 to 25 nA.
     """
 
     name: str = "bias"
@@ -75,13 +76,13 @@ class Bias(Block):
         n.add(Resistor(0.69, z.resistor_l, self.kit).spice("rs", "rs", "vss", "vss"))
 
         # outputs
-        n.add(pfet(z.pmos).spice("mp3", "ib_a", "vp", "vdd", "vdd"))
-        n.add(pfet(z.pmos).spice("mp4", "ib_b", "vp", "vdd", "vdd"))
+        for name, out in (("mp3", "ib_a"), ("mp4", "ib_b")):
+            for k in range(z.output_repeats):
+                n.add(pfet(z.pmos).spice(f"{name}_{k}", out, "vp", "vdd", "vdd"))
         # the replica's sinks mirror a diode of their own, so the boost's edges stay off the core
-        n.add(pfet(z.copy).spice("mp5", "vb", "vp", "vdd", "vdd"))
-        n.add(nfet(z.copy_diode).spice("mn6", "vb", "vb", "vss", "vss"))
-        for k in range(z.replica_units):
-            n.add(nfet(z.nmos).spice(f"mn3_{k}", "vrep", "vb", "vss", "vss"))
+        n.add(pfet(z.pmos).spice("mp5", "vb", "vp", "vdd", "vdd"))
+        self.stack(n, nfet(z.nmos), "mn6", "vb", "vb", "vss", "vss", z.diode_stack)
+        self.stack(n, nfet(z.nmos), "mn3", "vrep", "vb", "vss", "vss", z.diode_stack)
         for k in range(z.boost_units):
             n.add(nfet(z.nmos).spice(f"mn4_{k}", "boost", "vb", "vss", "vss"))
         n.add(nfet(z.boost_switch).spice("mn5", "vrep", "phi3", "boost", "vss"))

@@ -5,6 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..devices import Mosfet, check_kit
+from ..netlist import Netlist
 from ..tcl import LayoutError, quote
 
 
@@ -31,6 +32,14 @@ class Block:
 
     def pfet(self, size) -> Mosfet:
         return Mosfet("p", size.w, size.l, "top", self.kit)
+
+    @staticmethod
+    def stack(n: Netlist, device: Mosfet, name: str, drain: str, gate: str, source: str, body: str,
+              count: int) -> None:
+        """count devices in series from source to drain on one gate, NAME_0 at the source."""
+        nodes = [source] + [f"{name}_{k}" for k in range(1, count)] + [drain]
+        for k in range(count):
+            n.add(device.spice(f"{name}_{k}", nodes[k + 1], gate, nodes[k], body))
 
     def build(self, root: Path) -> None:
         self.netlist().write(root / "spice" / f"{self.name}.spice")

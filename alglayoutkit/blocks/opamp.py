@@ -6,9 +6,12 @@ from dataclasses import dataclass
 
 from ..devices import MimCap, Resistor, positive
 from ..netlist import Netlist
+from ..tcl import LayoutError
 from .block import Block, whole
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "o1", "ibias"]
+# the kit's pfet models end at l = 20 um, so a longer branch PMOS is a stack of 16 um devices
+BRANCH_SEGMENT_SHARE = 4
 
 
 @dataclass(frozen=True)
@@ -27,7 +30,7 @@ class OpAmpSizes:
 
     pair: Size = Size(16.0, 2.0)
     cascode_n: Size = Size(4.0, 0.5)
-    mirror_p: Size = Size(16.0, 4.0)
+    mirror_p: Size = Size(32.0, 2.0)
     cascode_p: Size = Size(4.0, 0.5)
     unit: Size = Size(1.0, 2.0)
     tail_units: int = 6
@@ -38,12 +41,14 @@ class OpAmpSizes:
     miller: Size = Size(27.0, 27.0)
     nulling_l: float = 5.5
     # each cascode-bias branch carries the unit's current over branch_share
-    branch_share: int = 4
+    branch_share: int = 8
 
     def __post_init__(self):
         for name in ("tail_units", "sink_units", "branch_share"):
             whole(name, getattr(self, name))
         positive("nulling_l", self.nulling_l)
+        if self.branch_share % BRANCH_SEGMENT_SHARE:
+            raise LayoutError(f"branch_share: {self.branch_share} is not a multiple of {BRANCH_SEGMENT_SHARE}")
 
     # drawn sizes of the cascode-bias devices, each at its reference's current density
     @property
@@ -52,7 +57,12 @@ class OpAmpSizes:
 
     @property
     def branch_p(self) -> Size:
-        return Size(self.bias_p.w, self.bias_p.l * self.branch_share)
+        """One device of a stack of branch_segments in series."""
+        return Size(self.bias_p.w, self.bias_p.l * BRANCH_SEGMENT_SHARE)
+
+    @property
+    def branch_segments(self) -> int:
+        return self.branch_share // BRANCH_SEGMENT_SHARE
 
     @property
     def branch_n(self) -> Size:
@@ -64,8 +74,8 @@ class OpAmp(Block):
     """Ports: supply, inputs, output, the first-stage output o1 and the bias current input.
 
     The bias current enters ibias, the diode of the NMOS unit whose repeats make the tail and
-    the second stage's sink. A longer unit pulls about a quarter of the unit's current through
-    a weak PMOS diode for the PMOS cascode gates (vcp), and a PMOS copy of that diode feeds two
+    the second stage's sink. A longer unit pulls an eighth of the unit's current through a weak
+    PMOS diode for the PMOS cascode gates (vcp), and a PMOS copy of that diode feeds two
     stacked NMOS diodes for the NMOS cascode gates (vcn).
     """
 
@@ -102,8 +112,8 @@ class OpAmp(Block):
         # bias
         n.add(nfet(z.unit).spice("mb1", "ibias", "ibias", "vss", "vss"))
         n.add(nfet(z.branch_sink).spice("mb2", "vcp", "ibias", "vss", "vss"))
-        n.add(pfet(z.branch_p).spice("mb3", "vcp", "vcp", "vdd", "vdd"))
-        n.add(pfet(z.branch_p).spice("mb4", "vcn", "vcp", "vdd", "vdd"))
+        self.stack(n, pfet(z.branch_p), "mb3", "vcp", "vcp", "vdd", "vdd", z.branch_segments)
+        self.stack(n, pfet(z.branch_p), "mb4", "vcn", "vcp", "vdd", "vdd", z.branch_segments)
         n.add(nfet(z.branch_n).spice("mb5", "vcn", "vcn", "xc", "vss"))
         n.add(nfet(z.branch_n).spice("mb6", "xc", "xc", "vss", "vss"))
         return n

@@ -69,7 +69,7 @@ class Role:
 class Choices:
     pair: Role = Role("nfet_01v8", 2.0, 20.7)
     cascode_n: Role = Role("nfet_01v8", 0.5, 19.7)
-    mirror_p: Role = Role("pfet_01v8", 4.0, 11.5)
+    mirror_p: Role = Role("pfet_01v8", 2.0, 16.05)
     cascode_p: Role = Role("pfet_01v8", 0.5, 13.9)
     stage2: Role = Role("pfet_01v8", 0.5, 13.7)
     unit: Role = Role("nfet_01v8", 2.0, 14.3)
@@ -317,46 +317,53 @@ def measured(values: Path) -> dict[str, tuple[tuple[float, str], tuple[float, st
     return found
 
 
-# the rest of the channel's supply, from the Budgets section at ff_85 with low resistors
+# the rest of the channel's supply: the DAC from the Budgets section at ff_85 with low
+# resistors, and 14 switches at the clock current of the extracted tgate at ff_85
+# (benches/primitives/tgate_clock.sp, held by tests/test_tgate_clock.py)
 DAC_UA = 3.8
-CLOCKS_UA = 1.0
+SWITCHES = 14
+CLOCK_NA_PER_SWITCH = 221.0
+CLOCKS_UA = SWITCHES * CLOCK_NA_PER_SWITCH / 1e3
 CHANNEL_LIMIT_UA = 80.0
-# the bias block's currents in units of its core current I: core 2, the replica's diode 1/2,
-# the replica 1 and A1's bias 1 in the bench, and A2's bias 1 and the phi3 boost (15 for
-# 5 % of the cycle) outside it
-BIAS_UNITS_IN_BENCH = 4.5
-BIAS_UNITS_ELSEWHERE = 1 + 15 * 0.05
+# phi3 takes 4 of the 80 ticks of a cycle
+PHI3_DUTY = 0.05
+CURRENTS = ("opamp_ua", "bias_ua", "ibias_ua", "boost_ua")
 
 
-def supplies(runs: Path) -> dict[str, tuple[float, float]]:
-    """The op-amp's and the bias block's supply current (uA) at each corner, from the loop-gain runs."""
+def supplies(runs: Path) -> dict[str, dict[str, float]]:
+    """The loop-gain bench's supply currents (uA) at each corner."""
     found = {}
     for log in sorted(runs.glob("*/run.log")):
         corner = log.parent.name
         if "sample" in corner:
             continue
         text = log.read_text()
-        values = []
-        for name in ("opamp_ua", "bias_ua"):
+        values = {}
+        for name in CURRENTS:
             match = re.search(rf"^{name} = (\S+)$", text, re.M)
             if not match:
                 raise SizingError(f"{log} prints no {name}")
             try:
-                values.append(float(match.group(1)))
+                values[name] = float(match.group(1))
             except ValueError:
                 raise SizingError(f"{log}: {name} {match.group(1)!r} is not a number") from None
-        found[corner] = (values[0], values[1])
+            if not math.isfinite(values[name]) or values[name] < 0:
+                raise SizingError(f"{log}: {name} {match.group(1)!r} is not a current drawn")
+        found[corner] = values
     if not found:
         raise SizingError(f"{runs} holds no loop-gain run")
     return found
 
 
-def channel_ua(opamp_ua: float, bias_ua: float) -> tuple[float, float]:
-    """One op-amp with half the bias block, and the channel: two of those, the DAC and the clocks."""
-    core = bias_ua / BIAS_UNITS_IN_BENCH
-    block = bias_ua + BIAS_UNITS_ELSEWHERE * core
-    share = opamp_ua + block / 2
-    return share, 2 * share + DAC_UA + CLOCKS_UA
+def channel_ua(currents: dict[str, float]) -> tuple[float, float, float]:
+    """The whole bias block, one op-amp with half of it, and the channel.
+
+    The bench's block already feeds A1's ibias; A2's takes as much again, and the phi3
+    boost runs for PHI3_DUTY of the cycle.
+    """
+    block = currents["bias_ua"] + currents["ibias_ua"] + PHI3_DUTY * currents["boost_ua"]
+    share = currents["opamp_ua"] + block / 2
+    return block, share, 2 * share + DAC_UA + CLOCKS_UA
 
 
 def report(design: Design, targets: Targets, rows: dict[str, tuple[float, str]], commit: str,
@@ -381,7 +388,7 @@ def report(design: Design, targets: Targets, rows: dict[str, tuple[float, str]],
         f"| m11 | sink, {z.sink_units} units | {z.unit.w:g} / {z.unit.l:g} each |",
         f"| mb1 | bias unit's diode | {z.unit.w:g} / {z.unit.l:g} |",
         f"| mb2 | cascode-bias sink, 1/{z.branch_share} of a unit | {z.branch_sink.w:g} / {z.branch_sink.l:g} |",
-        f"| mb3, mb4 | PMOS cascode bias | {z.branch_p.w:g} / {z.branch_p.l:g} |",
+        f"| mb3, mb4 | PMOS cascode bias, {z.branch_segments} in series each | {z.branch_p.w:g} / {z.branch_p.l:g} each |",
         f"| mb5, mb6 | NMOS cascode bias | {z.branch_n.w:g} / {z.branch_n.l:g} |",
         f"| cc | Miller capacitor, {design.miller_f * 1e12:.3f} pF | {z.miller.w:g} / {z.miller.l:g} |",
         f"| rz | nulling resistor, {design.nulling_ohm / 1e3:.1f} kohm | 0.69 / {z.nulling_l:g} |",
@@ -420,16 +427,19 @@ def report(design: Design, targets: Targets, rows: dict[str, tuple[float, str]],
         lines += [
             "",
             "The supply currents come from the same run's loop-gain bench, where the op-amp and the bias block "
-            "have supplies of their own. The share of one op-amp adds half the bias block with A2's bias and the "
-            f"phi3 boost put back, and the channel is two shares, the DAC's {DAC_UA:g} uA and the clocks' "
-            f"{CLOCKS_UA:g} uA, against the specification's {CHANNEL_LIMIT_UA:g} uA.",
+            "have supplies of their own. The whole bias block is the bench's, which feeds A1's bias, with A2's "
+            f"bias added and the phi3 boost for {PHI3_DUTY:.0%} of the cycle. One op-amp's share adds half the "
+            f"block, and the channel is two shares, the DAC's {DAC_UA:g} uA and the clock inverters of "
+            f"{SWITCHES} switches at {CLOCK_NA_PER_SWITCH:g} nA each ({CLOCKS_UA:.2f} uA, the extracted `tgate` "
+            f"at ff_85), against the specification's {CHANNEL_LIMIT_UA:g} uA. The clock figure of ff_85 stands "
+            "at every corner, and the switch draws less elsewhere (104 nA at tt_27).",
             "",
-            "| corner | op-amp (uA) | bias block in the bench (uA) | one op-amp's share (uA) | channel (uA) |",
+            "| corner | op-amp (uA) | bias block (uA) | one op-amp's share (uA) | channel (uA) |",
             "|---|---|---|---|---|",
         ]
-        for corner, (opamp_ua, bias_ua) in currents.items():
-            share, channel = channel_ua(opamp_ua, bias_ua)
-            lines.append(f"| {corner} | {opamp_ua:.1f} | {bias_ua:.2f} | {share:.1f} | {channel:.1f} |")
+        for corner, values in currents.items():
+            block, share, channel = channel_ua(values)
+            lines.append(f"| {corner} | {values['opamp_ua']:.1f} | {block:.2f} | {share:.1f} | {channel:.1f} |")
     return "\n".join(lines) + "\n"
 
 

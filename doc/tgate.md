@@ -45,7 +45,7 @@ The limits are 10 kohm and +-1 mV. The cell is 149.94 um2.
 - The on-resistance is swept with 1 uA forced into `b` and `a` stepped from 0 to 1.8 V in 10 mV, with the switch closed. The bench prints the largest value as `ron_max_ohm` and the value at 0.9 V as `ron_vcm_ohm`.
 - The step is read with `a` held by an ideal source at 0.4 to 1.4 V in 0.1 V steps. `phi` falls at 20 ns with a 1 ns edge, and the step is `v(b)` at 59 ns less `v(b)` at 19 ns. The most positive and the most negative step both print as `injection_mv`, so the row holds both. `step_040_mv`, `step_090_mv` and `step_140_mv` are the steps at 0.4, 0.9 and 1.4 V.
 
-Two more decks are listed in the configuration for the tests only, and no row reads them. `tgate_op.sp` prints each switch finger's gds at 0.9 V on the schematic. `tgate_noise.sp` runs `.noise` on the closed switch holding 1 pF at 0.9 V, from 1 kHz to 1 THz, and prints the integrated variance and the density at 1 kHz, with the variance of an ideal 1282 ohm resistor on 1 pF as a reference. It runs without KLU, because ngspice 45 refuses a noise analysis under that option.
+Three more decks are listed in the configuration for the tests only, and no row reads them. The clock current deck has a section of its own below. `tgate_op.sp` prints each switch finger's gds at 0.9 V on the schematic. `tgate_noise.sp` runs `.noise` on the closed switch holding 1 pF at 0.9 V, from 1 kHz to 1 THz, and prints the integrated variance and the density at 1 kHz, with the variance of an ideal 1282 ohm resistor on 1 pF as a reference. It runs without KLU, because ngspice 45 refuses a noise analysis under that option.
 
 ## Comparisons
 
@@ -61,6 +61,34 @@ Each figure was compared once with a calculation or a second simulation, all at 
 The kit's gm was the first choice for the hand figure, but at zero drain voltage a switch has no gm, and the saturation gm of a 0.15 um device is not its triode conductance. So the hand figure uses the kit's gds of each finger at the bench's own bias.
 
 The kT/C shortfall is in the kit's noise model, not in the capacitance: the density at 1 kHz is 82 % of 4kT Ron, and the variance follows the density. The models use `tnoimod = 1`, whose channel noise at zero drain voltage falls short of the 4kT gds that a resistor in equilibrium gives. An ideal resistor of 1282 ohm on 1 pF gives kT/C within 1 % in the same deck (a test). The noise study must size its trnoise sources knowing this, and the test stays as an expected failure until it does.
+
+## Clock current
+
+`benches/primitives/tgate_clock.sp` measures what the three clock inverters draw from `vdd`. It holds `a` and `b` at 0.9 V and drives `phi` from 0 to 1.8 V at 1 MHz with 1 ns edges. `clock_na` is the supply current averaged over three whole periods after the first. `leakage_na` is the mean of the current late in the high and in the low half period, when nothing switches, and the switched current is the difference. `tests/test_tgate_clock.py` runs the deck on the extraction, at tt_27 through `signoff/primitives.toml` and at ff_85 through `build/cases/tgate_clock.toml`, which the test writes with `signoff/opamp.limits.toml`.
+
+| corner | supply current per switch (nA) | leakage (nA) | switched (nA) | 14 switches (uA) |
+|---|---|---|---|---|
+| tt_27 | 104.2 | 0.6 | 103.5 | 1.46 |
+| ff_85 | 221.0 | 99.8 | 121.2 | 3.09 |
+
+The figures come from `.venv/bin/python -m pytest -q tests/test_tgate_clock.py` on the work tree over commit e0fbf93, before the deck and the test were committed. No other corner was run, and no channel of 14 switches was simulated. The last column is the per-switch figure times 14.
+
+At ff_85 nearly half the current is leakage. The bench reads 133 nA with `phi` high, through the off transistors of `inv1` and `inv3`, and 67 nA with `phi` low, through that of `inv2` alone. This part does not fall with the clock rate.
+
+The design review's third reading counted 2.2 uA for the channel's clock inverters at ff_85 (finding 1), less than the table gives.
+
+The hand figure counts every gate on s1, s2 and s3, which is the PMOS switch and `inv2` on s1, the NMOS switch, the PMOS dummies and `inv3` on s2, and the NMOS dummies on s3.
+
+| part | capacitance (fF) |
+|---|---|
+| 6.3 um2 of gate at 8.4 fF/um2, the 41 A oxide | 52.9 |
+| gate overlap, the model card's cgso and cgdo | 9.8 |
+| the three inverters' drain junctions at zero bias | 5.6 |
+| total | 68.3 |
+
+At 1.8 V and 1 MHz this is 122.8 nA. The switched current is 0.84 of it at tt_27 and 0.99 at ff_85, and the test allows 30 %. A second test checks that the hand count holds every gate on those three nets, in the schematic and in the extraction, because a count without s3 would still pass the tolerance.
+
+The agreement at tt_27 is partly a cancellation. The switch and dummy gates see less than the full oxide, since their channels sit at 0.9 V and form only near the top of the swing, while the extracted wiring adds capacitance the hand figure leaves out. On the schematic, with neither wiring nor drain areas, the bench switches 70.5 nA at tt_27 and 89.8 nA at ff_85 (`signoff sim signoff/primitives.toml tgate_clock --schematic --corner tt_27` and `signoff sim build/cases/tgate_clock.toml tgate_clock --schematic --corner ff_85`, run by hand on the same work tree).
 
 ## Layout
 
