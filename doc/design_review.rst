@@ -29,12 +29,12 @@ Findings of the first review
      - A1's reset was in no budget. At 16 uA it leaves 14 mV of a 0.5 V step, so gain error and linearity both fail.
      - serious
      - Reset from the rise of phi3 to the fall of phi1e (about 250 ns), at least 5 V/us, residual under 0.2 % of the step.
-     - Partly. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` (at most 1 mV) at the 11 op-amp corners on the schematic, with ``vcds`` and ``o1`` precharged in phi3: at worst -0.57 mV at ss_0 (``doc/opamp.md``). The sweep bench is not built (``channel:*``), and the op-amp has no layout (``opamp:spec:reset_residual``).
+     - Partly. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` (at most 1 mV) at the 11 op-amp corners on the schematic, with ``vcds`` and ``o1`` precharged in phi3: at worst +0.64 mV at ss_85 (``doc/opamp.md``). The sweep bench is not built (``channel:*``), and the op-amp has no layout (``opamp:spec:reset_residual``).
    * - 4
      - A2 with a feedback factor of 1/3 does not settle to 0.05 % in the transfer phase.
      - serious
      - Cr across C4 in the transfer raises the feedback factor to about 0.6, both op-amps at 4.5 MHz or more.
-     - Partly. The loop-gain rows hold on the schematic at the 11 op-amp corners, with a unity-gain frequency of 4.57 MHz at least (ss_0) and a phase margin of 58.9 degrees at least (ff_85), in ``signoff/opamp.toml`` (``doc/opamp.md``). The sweep is not built (``channel:*``), and the op-amp has no layout (``opamp:spec:*``).
+     - Partly. The loop-gain rows hold on the schematic at the 11 op-amp corners, with a unity-gain frequency of 4.81 MHz at least (ss_0) and a phase margin of 63.3 degrees at least (ff_0), in ``signoff/opamp.toml`` (``doc/opamp.md``). The sweep is not built (``channel:*``), and the op-amp has no layout (``opamp:spec:*``).
    * - 5
      - With C3 reset to vcm, A1's offset and flicker noise reach the output at gain one.
      - moderate
@@ -54,7 +54,7 @@ Findings of the first review
      - The supply bench at mid-scale used the DAC's lightest code, and the worst corner reached about 79 uA.
      - moderate
      - One ``opamp`` cell for A1 and A2, 500 kohm DAC units, a 2 uA bias, the worse of the trim codes.
-     - Not built yet: the supply bench (``channel:*``, ``channel_full:*``). The op-amp benches' supply currents give an estimate of 79.0 uA at ff_85 against the 80 uA row (``reports/opamp_sizing.md``), with the op-amp's cascode-bias branches at a quarter of the unit's current.
+     - Not built yet: the supply bench (``channel:*``, ``channel_full:*``). The op-amp benches' supply currents give an estimate of 76.7 uA at ff_85 against the 80 uA row (``reports/opamp_sizing.md``), with the clock current measured on the extracted switch (third reading, finding 1).
    * - 9
      - With the ladder across the supply, the largest nulled baseline falls to 43.4 mV at 1.62 V, and the trimmed output moves with the supply.
      - moderate
@@ -96,7 +96,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - The 6 uA tail on 1.5 pF slews at 4 V/us, and the 16 uA sink on 4.2 pF at 3.8 V/us, against the 5 V/us that A1's reset needs. At ss_0 about 10 mV remain, twice in the output.
      - the slew figures hold on the budget's numbers; the residual at ss_0 needs the op-amp
      - A1's reset is budgeted at ss_0, with both slew limits at 5 V/us or more within the 80 uA supply.
-     - The op-amp's 6 uA tail on its 1.47 pF Miller capacitor slews at 4 V/us, as the case says, so A1's reset does not rely on slewing: ``vcds`` and ``o1`` are precharged in phi3. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` at the 11 op-amp corners, at worst -0.57 mV at ss_0 and -0.36 mV at ss_85 (``doc/opamp.md``).
+     - The op-amp's 6 uA tail on its 1.47 pF Miller capacitor slews at 4 V/us, as the case says, so A1's reset does not rely on slewing: ``vcds`` and ``o1`` are precharged in phi3. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` at the 11 op-amp corners, at worst -0.53 mV at ss_0 and +0.64 mV at ss_85 (``doc/opamp.md``).
    * - 3
      - From a 1.4 V output the low-pass stage still carries 1.95 mV after the MSB's 8 cycles, so the MSB is cleared and the search ends at code 31, -2.66 mV.
      - holds in the model
@@ -106,7 +106,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - No bench ramps vdd from 0 V, so a dead start-up circuit in ``bias`` would pass every row.
      - holds by reading the plan
      - A power-up bench ramps vdd from 0 V, fast and slow, with every node starting at 0 V, over the op-amp and crossings corners, and fails unless the bias current reaches its normal value.
-     - ``benches/opamp/powerup.sp`` holds our row ``bias_startup`` (at least 0.95) at the 11 op-amp corners, at worst 0.9995. It does not catch a dead start-up: with the start-up's kick device removed it still reads 1.0, because from 0 V the PMOS gates start low (``tests:bias_startup_removed``). ``make crossings`` holds it at the five crossing corners too (``reports/crossings.md``).
+     - ``benches/opamp/powerup.sp`` holds our row ``bias_startup`` (at least 0.95) at the 11 op-amp corners and the five crossing corners. The two ramps from 0 V could not catch a dead start-up, because from 0 V the PMOS gates start low, so a third start from the zero-current state was added (third reading, finding 5), and the removed start-up is a planted fault that the row catches.
    * - 5
      - C3 and Cr are reset to vcm but meet Y at vcm + Vos2, so charge balance gives ``vout = vin + 2 Vos2``, and no run checks the trim range against it at 1.62 V.
      - holds by charge balance
@@ -131,7 +131,7 @@ After the op-amp and the bias block landed as schematics, the remaining plan was
      - The channel supply at ff_85 comes to 79.6 uA against the 80 uA row, with 2.2 uA for the switches' clock inverters where we counted 1 uA.
      - serious
      - At least 3 uA out at ff_85 before the op-amp and bias are drawn, from the replica's standing copy and the cascode-bias branches, and the clock current measured on the extracted switch.
-     - Not done yet (``tests:review3_clock_current``). ``reports/opamp_sizing.md`` still gives 79.0 uA at ff_85 with the clock inverters at 1 uA.
+     - The extracted ``tgate`` draws 221 nA from its clock inverters at ff_85 and 104 nA at tt_27 (``benches/primitives/tgate_clock.sp``), within 1 % and 16 % of a C V f hand figure once the leakage is taken off (``tests/test_tgate_clock.py``, ``doc/tgate.md``). Nearly half the ff_85 figure is leakage, so 14 switches take 3.1 uA, not 2.2. The cascode-bias branches went to an eighth of the unit current, the bias core to a quarter of the op-amps' current and the replica's standing copy and reference to a quarter, which took 4.4 uA out at ff_85 with the unity-gain frequency at ss_0 and the phase margin higher than before. ``reports/opamp_sizing.md`` gives 76.7 uA at ff_85, which ``tests/test_opamp_sizing.py`` holds under 77 uA (``doc/opamp.md``, Supply).
    * - 2
      - A stripped channel ran at 1.5 to 2.2 CPU-seconds per simulated microsecond, so the channel benches would not fit CI on two cores.
      - serious
@@ -146,12 +146,12 @@ After the op-amp and the bias block landed as schematics, the remaining plan was
      - The reference-side NMOS cascode m3 sits at the edge of saturation at ss_0 (55 mV across it, vdsat 65 mV), which also gives the 41.8 dB PSRR at ff_85 and 1.62 V.
      - serious
      - Every cascode keeps 50 mV over its vdsat at every op-amp corner and crossing, by a lower ``vcn`` or a mirror of less source-gate voltage.
-     - Not done yet: the operating-point bench does not exist (``tests:review3_cascode_headroom``), and the PSRR miss stands (``tests:opamp_psrr_crossings``).
+     - The PMOS mirror went from 16 / 4 to 32 / 2 um, which stands about 100 mV lower in source-gate voltage at the same gate area, and the offset sigma of the sizing from 1.02 to 1.16 mV. ``benches/opamp/cascode_op.sp`` on the schematic and ``python -m alglayoutkit.sizing.headroom`` hold m3 and m4 at least 50 mV over vdsat at the 11 op-amp corners and the crossings, at worst 64 mV at ss_0 (``tests/test_headroom.py``, ``doc/opamp.md``, Headroom). PSRR at ff_85_lowvdd reads 77.5 dB, and its test no longer fails. The input pair keeps only 23 mV over vdsat at sf_85, which no row misses.
    * - 5
      - The power-up bench passes with the start-up device removed, because from 0 V the PMOS gates start low and the core starts alone.
      - serious
      - A start from the zero-current state in the power-up bench, and the removed start-up as a planted fault of the op-amp configuration.
-     - Not done yet (``tests:bias_startup_removed``).
+     - ``benches/opamp/powerup.sp`` has a third start, with ``vdd`` standing and ``.ic`` holding the core's gates at the zero-current state, and ``bias_startup_ratio`` is the least of the three. Every start reads 1.0000 at every corner, and with ms3 removed the third reads under 1e-5. ``tests/faults/startup_removed.patch`` is a ``[[fault]]`` of ``signoff/opamp.toml`` that ``spec:bias_startup`` catches.
    * - 6
      - A guard ring alone holds no device, so signoff's LVS refuses it and the primitives configuration could never end on SIGNOFF PASS.
      - moderate

@@ -86,3 +86,15 @@ def test_cascodes_hold_at_every_corner_and_crossing(capsys):
     runs = read_runs(folders)
     assert len(runs) == 11 + 3
     assert main([str(f) for f in folders]) == 0, capsys.readouterr().out
+
+
+def test_margins_against_the_node_voltages():
+    # m3's vds is d1 - a1 and m5's is vdd - b1, so a swapped sense or node shows here;
+    # vdsat lies below 2 id / gm, the moderate-inversion figure, and above half of it
+    _, printed = signoff_sim(CONFIGS[0], "cascode_op", "--schematic")
+    assert len(printed) == 11
+    for corner, f in printed.items():
+        assert f["m3_vds_mv"] == pytest.approx((f["d1_v"] - f["a1_v"]) * 1e3, abs=1.0), corner
+        assert f["m5_vds_mv"] == pytest.approx((f["vdd_v"] - f["b1_v"]) * 1e3, abs=1.0), corner
+        assert f["m3_margin_mv"] == pytest.approx(f["m3_vds_mv"] - f["m3_vdsat_mv"], abs=0.01), corner
+        assert 0.5 < f["m3_vdsat_mv"] / f["m3_two_id_gm_mv"] < 1.0, corner

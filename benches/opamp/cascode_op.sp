@@ -29,14 +29,27 @@ echo "m5_margin_mv = $&m5_margin_mv"
 echo "m6_margin_mv = $&m6_margin_mv"
 echo "m7_margin_mv = $&m7_margin_mv"
 echo "m8_margin_mv = $&m8_margin_mv"
+* for the hand check: m3's and m5's vds from the node voltages, and m3's 2 id / gm
+let m3_vds_mv = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] * 1e3
+let m3_vdsat_mv = @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat] * 1e3
+let m3_two_id_gm_mv = 2 * @m.xdut.xm3.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gm] * 1e3
+let m5_vds_mv = @m.xdut.xm5.msky130_fd_pr__pfet_01v8[vds] * 1e3
+echo "m3_vds_mv = $&m3_vds_mv"
+echo "m3_vdsat_mv = $&m3_vdsat_mv"
+echo "m3_two_id_gm_mv = $&m3_two_id_gm_mv"
+echo "m5_vds_mv = $&m5_vds_mv"
 let vcn_v = v(xdut.vcn)
 let vcp_v = v(xdut.vcp)
 let d1_v = v(xdut.d1)
 let a1_v = v(xdut.a1)
+let b1_v = v(xdut.b1)
+let vdd_v = v(vdd)
 echo "vcn_v = $&vcn_v"
 echo "vcp_v = $&vcp_v"
 echo "d1_v = $&d1_v"
 echo "a1_v = $&a1_v"
+echo "b1_v = $&b1_v"
+echo "vdd_v = $&vdd_v"
 .endc
 
 .end

@@ -10,11 +10,11 @@ The op-amp serves as both A1 and A2. Its first stage is a telescopic cascode: a 
 | `o1` | first-stage output |
 | `ibias` | bias current input, about 1 uA into the diode of the NMOS bias unit |
 
-The bias current enters `ibias`, the diode-connected NMOS unit mb1 (1 / 2 um). The tail (m9) is six repeats of that unit and the sink (m11) sixteen, so the stages run at 6 and 16 times the bias current. A unit four times longer (mb2, 1 / 8 um) pulls about a quarter of that current through a weak PMOS diode (mb3, 0.5 / 16 um), whose gate voltage `vcp` biases the PMOS cascodes and, through a PMOS copy (mb4), feeds the same current into two stacked NMOS diodes (mb5, mb6, 2 / 0.5 um) that set the NMOS cascode gates `vcn`. Each of those devices has the current density it would have at the full current, so the levels do not depend on the quarter. Stacking two diodes puts the input pair's drains near 0.47 V at tt_27, which leaves both the pair and the cascodes in saturation with `o1` anywhere from 0.65 to 0.87 V over the corners.
+The bias current enters `ibias`, the diode-connected NMOS unit mb1 (1 / 2 um). The tail (m9) is six repeats of that unit and the sink (m11) sixteen, so the stages run at 6 and 16 times the bias current. A unit eight times longer (mb2, 1 / 16 um) pulls an eighth of that current through a weak PMOS diode (mb3, two devices of 0.5 / 16 um in series), whose gate voltage `vcp` biases the PMOS cascodes and, through a PMOS copy (mb4, built the same way), feeds the same current into two stacked NMOS diodes (mb5, mb6, 1 / 0.5 um) that set the NMOS cascode gates `vcn`. Each of those devices has the current density it would have at the full current, so the levels do not depend on the eighth. The PMOS devices are stacks because the kit's pfet models stop at a length of 20 um. Stacking two diodes puts the input pair's drains near 0.5 V at tt_27, which leaves both the pair and the cascodes in saturation with `o1` anywhere from 0.65 to 0.87 V over the corners.
 
 ## Bias block
 
-`alglayoutkit/blocks/bias.py` is a beta multiplier. mn1 is an NMOS diode (4 / 2 um), mn2 four repeats of it on a res_xhigh_po resistor of 16 um, and a PMOS mirror (mp1, mp2, 2 / 4 um) makes the two branches carry the same current, about 1 uA at tt_27. The current is set by the resistor and the ratio of four, so the gm of the op-amps' devices follows 1/R.
+`alglayoutkit/blocks/bias.py` is a beta multiplier. mn1 is an NMOS diode (4 / 2 um), mn2 four repeats of it on a res_xhigh_po resistor of 60 um, and a PMOS mirror (mp1, mp2, 2 / 4 um) makes the two branches carry the same current, about 0.26 uA at tt_27. Each output (mp3, mp4) is four repeats of mp2, so each op-amp gets about 1 uA. The core runs in weak inversion, where its current is set by the resistor and the ratio of four, so the gm of the op-amps' devices follows 1/R. The outputs are repeats of the core's device and not one wider PMOS, because a single 4 / 4 um device gave 1.6 times the current of a 2 / 4 um one instead of twice.
 
 | port | meaning |
 |---|---|
@@ -23,15 +23,15 @@ The bias current enters `ibias`, the diode-connected NMOS unit mb1 (1 / 2 um). T
 | `vrep` | A1's precharge level for `o1` |
 | `phi3` | high during phi3, when the replica's boost runs |
 
-The replica level is a PMOS diode (mpr, 24 / 0.5 um) fed by NMOS copies of the bias current, a copy of m10's source-gate voltage at m10's current density. One copy runs all the time and fifteen more are switched in by `phi3`, because the precharge must hold `o1` against the kick that reaches it through the Miller capacitor when `vcds` jumps by 0.5 V. In an early run with 1 uA and no boost, the rising output's residual was 4.7 mV at tt_27. The copies mirror a diode of their own (mn6, fed with half the core's current by mp5), so the boost's edges stay off the core and off the op-amps' currents. While the copies shared the core's diode, ss_85 read 1.2 to 1.4 mV. With the boost on, `vrep` stands 8.8 to 17.2 mV above `o1`'s quiescent level over the corners, inside the 0 to 50 mV that the architecture asks for (a level that errs low turns m10 hard on). Over 40 mismatch samples at tt_27 it reads -0.3 to 20.1 mV, so one sample errs low by 0.3 mV; our row holds the corners only.
+The replica level is a PMOS diode (mpr, 24 / 0.5 um) fed by NMOS copies of the bias current, a copy of m10's source-gate voltage at m10's current density. One copy runs all the time and fifteen more are switched in by `phi3`, because the precharge must hold `o1` against the kick that reaches it through the Miller capacitor when `vcds` jumps by 0.5 V. In an early run with 1 uA and no boost, the rising output's residual was 4.7 mV at tt_27. The copies mirror a diode of their own, so the boost's edges stay off the core and off the op-amps' currents. While the copies shared the core's diode, ss_85 read 1.2 to 1.4 mV. mp5, one more repeat of mp2, feeds the core's current into mn6, a stack of four NMOS units in series, and each boost unit (mn4) then carries four times that, the op-amps' unit current. The copy that runs all the time (mn3) is a second stack of four units, so it carries a quarter of the unit current. Stacks of the same unit keep the ratios where a narrower device would not: with a 1 / 2 um diode the boost units carried 1.3 times the unit current at ss_0 and `vrep` fell to 0.2 mV above `o1`. With the boost on, `vrep` stands 12.8 to 15.8 mV above `o1`'s quiescent level over the corners, inside the 0 to 50 mV that the architecture asks for (a level that errs low turns m10 hard on). Our row holds the corners only, and mismatch of the replica is not simulated by it.
 
-The start-up is a chain of five long PMOS devices (0.42 / 20 um each) with their gates on mn1's gate. In the zero-current state that gate is low, the chain pulls the node `start` up, and ms3 pulls the PMOS gates down until current flows. Once the core runs, ms2 holds `start` low, and the chain draws about 10 to 25 nA over the corners (9 to 23 nA in a run of the core alone), under 2 % of one branch. It does not draw nothing.
+The start-up is a chain of five long PMOS devices (0.42 / 20 um each) with their gates on mn1's gate. In the zero-current state that gate is low, the chain pulls the node `start` up, and ms3 pulls the PMOS gates down until current flows. Once the core runs, ms2 holds `start` low, and the chain draws 13 to 31 nA (an operating point of the bias block alone at tt_27, ss_0, fs_0, sf_85 and ff_85, run by hand), against 200 to 360 nA in each core branch. It does not draw nothing.
 
 ## Sizing
 
 `alglayoutkit/sizing/opamp.py` chooses each device's length and gm/ID and takes its width from the gm/ID tables of `alglayoutkit/sizing/tables/` at tt_27, rounded to 0.5 um (the pair to 2 um fingers). `reports/opamp_sizing.md` lists the sizes and figures, and `tests/test_opamp_sizing.py` holds the netlist's sizes to the sizing's output. The tables come from `python -m alglayoutkit.sizing.gmid --out alglayoutkit/sizing/tables`, which sweeps nfet_01v8 and pfet_01v8 at W = 4 um, L = 0.5 to 4 um and |VDS| of 0.15 to 0.9 V at tt_27, ss_0 and ff_85, and adds the drain-current noise at 10 Hz, 1 kHz and 100 kHz.
 
-- The input pair (16 / 2 um, gm/ID 20.7) and the PMOS mirror (16 / 4 um, gm/ID 11.5) are sized for offset and headroom. With the kit's threshold mismatch (3.356 mV um for the nfet with its size factor, 5.856 mV um for the pfet), the pair gives 0.84 mV of input offset sigma and the mirror, referred through gm5/gm1 = 0.55, 0.57 mV, so 1.02 mV in all. The first sizing, with an 8 / 2 um pair and a 4 / 1 um mirror, read 3.23 mV over 40 samples, almost all of it from the mirror. A mirror of 8 / 4 um gave the same offset but a source-gate voltage 80 mV higher, which left the reference cascode m3 near the edge of saturation at sf_0 (PSRR 48.1 dB) and in triode at 1.62 V (20.1 dB).
+- The input pair (16 / 2 um, gm/ID 20.7) and the PMOS mirror (32 / 2 um, gm/ID 16.05) are sized for offset and headroom. With the kit's threshold mismatch (3.356 mV um for the nfet with its size factor, 5.856 mV um for the pfet), the pair gives 0.84 mV of input offset sigma and the mirror, referred through gm5/gm1, 0.80 mV, so 1.16 mV in all, against the 1.5 mV of the Budgets section. The first sizing, with an 8 / 2 um pair and a 4 / 1 um mirror, read 3.23 mV over 40 samples, almost all of it from the mirror. A mirror of 8 / 4 um gave the same offset but a source-gate voltage 80 mV higher, which left the reference cascode m3 in triode at 1.62 V (PSRR 20.1 dB). The mirror of 16 / 4 um that followed still left m3 at 55 mV across against a vdsat of 65 mV at ss_0 and gave 41.8 dB of PSRR at ff_85 and 1.62 V. The pfet's threshold falls with its length, so at the same gate area the 32 / 2 um mirror stands 100 mV lower in source-gate voltage at ss_0 (1.12 against 1.22 V at 3 uA) and lifts `d1`, the drain of m3, by as much. Its offset costs 0.14 mV of sigma more.
 - The Miller capacitor (27 by 27 um, 1.47 pF) puts gm1/(2 pi Cc) at 1.5 times the 4.5 MHz target at tt_27.
 - The nulling resistor (17.3 kohm) places the zero at 1.2 times p2 = gm2/(2 pi 5 pF). A zero at 0.65 times p2 gave more phase margin (69.8 degrees at worst) but a doublet that left A1's reset a slow tail and 1.4 mV at ss_85.
 - The second stage misses the Budgets section's gm of 0.3 mS. pfet_01v8 at L = 0.5 um reaches gm/ID 13.7 at 16 uA and W = 20 um (0.22 mS), and gm/ID 18.75 would take a width near 2 mm, because the kit's pfet stays near gm/ID 17 over a wide span of VSG. The phase margin holds at every corner through the zero, and the miss stands in `signoff/pending` as `tests:opamp_gm2`.
@@ -44,48 +44,90 @@ These are from `signoff run signoff/opamp.toml` on the schematic, since neither 
 
 | corner | DC gain (dB) | phase margin (deg) | unity-gain frequency (MHz) | `o1` (V) | replica (mV) | PSRR at 1 kHz (dB) | reset residual (mV) | start-up ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 115.1 | 64.8 | 5.59 | 0.739 | 12.3 | 70.3 | -0.009 | 1.0000 |
-| tt_0 | 113.3 | 64.8 | 5.53 | 0.699 | 11.5 | 58.2 | 0.014 | 1.0000 |
-| tt_85 | 110.7 | 64.9 | 5.62 | 0.825 | 14.2 | 74.4 | -0.011 | 1.0000 |
-| ss_0 | 112.3 | 70.0 | 4.57 | 0.692 | 9.2 | 55.2 | -0.571 | 0.9995 |
-| ss_85 | 113.5 | 70.4 | 4.71 | 0.820 | 11.4 | 73.6 | -0.363 | 1.0000 |
-| ff_0 | 113.5 | 58.9 | 6.82 | 0.704 | 13.9 | 60.2 | 0.000 | 1.0000 |
-| ff_85 | 106.7 | 58.9 | 6.82 | 0.828 | 17.2 | 73.0 | -0.001 | 0.9999 |
-| sf_0 | 110.9 | 64.6 | 5.54 | 0.650 | 14.2 | 56.5 | -0.011 | 1.0000 |
-| sf_85 | 98.8 | 65.0 | 5.24 | 0.776 | 17.2 | 65.4 | 0.018 | 1.0000 |
-| fs_0 | 115.0 | 64.9 | 5.51 | 0.748 | 8.8 | 59.5 | 0.029 | 1.0000 |
-| fs_85 | 115.6 | 65.3 | 5.68 | 0.874 | 11.4 | 75.8 | -0.011 | 1.0000 |
+| tt_27 | 114.9 | 69.1 | 5.90 | 0.739 | 14.1 | 76.5 | -0.035 | 1.0000 |
+| tt_0 | 112.9 | 68.9 | 5.81 | 0.699 | 13.7 | 76.4 | -0.033 | 1.0000 |
+| tt_85 | 111.6 | 69.5 | 6.00 | 0.825 | 14.9 | 76.6 | 0.055 | 1.0000 |
+| ss_0 | 110.6 | 74.1 | 4.81 | 0.692 | 14.2 | 74.2 | -0.527 | 1.0000 |
+| ss_85 | 114.3 | 74.9 | 5.02 | 0.819 | 15.6 | 74.5 | 0.643 | 1.0000 |
+| ff_0 | 113.5 | 63.3 | 7.14 | 0.704 | 13.3 | 78.7 | -0.002 | 1.0000 |
+| ff_85 | 107.1 | 63.5 | 7.22 | 0.828 | 14.1 | 78.8 | -0.001 | 1.0000 |
+| sf_0 | 111.2 | 68.8 | 5.83 | 0.650 | 14.6 | 76.4 | -0.044 | 1.0000 |
+| sf_85 | 98.8 | 69.2 | 5.56 | 0.775 | 15.8 | 75.9 | 0.086 | 1.0000 |
+| fs_0 | 113.8 | 69.0 | 5.77 | 0.748 | 12.8 | 76.2 | -0.020 | 1.0000 |
+| fs_85 | 115.9 | 69.9 | 6.03 | 0.874 | 14.0 | 76.6 | 0.058 | 1.0000 |
 
 | row | limit | worst |
 |---|---|---|
-| `dc_gain`, `dc_gain_mismatch` | at least 70 dB | 98.8 dB at sf_85, 114.6 dB over 40 samples |
-| `phase_margin`, `phase_margin_mismatch` | at least 55 degrees | 58.9 degrees at ff_85, 61.7 degrees over 40 samples |
-| `psrr` (stretch) | at least 50 dB | 55.2 dB at ss_0 (41.8 dB at ff_85_lowvdd in the crossings, listed as `tests:opamp_psrr_crossings`) |
-| `reset_residual` (ours) | -1 to 1 mV | -0.571 mV at ss_0 |
-| `bias_startup` (ours) | at least 0.95 | 0.9995 at ss_0 |
-| `replica_level` (ours) | 0 to 50 mV | 8.8 mV at fs_0 |
+| `dc_gain`, `dc_gain_mismatch` | at least 70 dB | 98.8 dB at sf_85, 114.1 dB over 40 samples |
+| `phase_margin`, `phase_margin_mismatch` | at least 55 degrees | 63.3 degrees at ff_0, 65.7 degrees over 40 samples |
+| `psrr` (stretch) | at least 50 dB | 74.2 dB at ss_0, and 74.2 dB at the crossings |
+| `reset_residual` (ours) | -1 to 1 mV | 0.643 mV at ss_85 |
+| `bias_startup` (ours) | at least 0.95 | 1.0000 at every corner |
+| `replica_level` (ours) | 0 to 50 mV | 12.8 mV at fs_0 |
 
-The unity-gain frequency stays above the 4.5 MHz target at every corner, with the least (4.57 MHz) at ss_0. `make crossings` holds the same rows at the five crossing corners (`reports/crossings.md`). The planted fault `tests/faults/miller_fifth.patch` cuts the Miller capacitor to one fifth (12 by 12 um), and the `faults` check saw the phase margin fall to 4.7 to 14.1 degrees over the corners.
+The unity-gain frequency stays above the 4.5 MHz target at every corner, with the least (4.81 MHz) at ss_0. `make crossings` holds the same rows at the five crossing corners (`reports/crossings.md`). The planted fault `tests/faults/miller_fifth.patch` cuts the Miller capacitor to one fifth (12 by 12 um), and the `faults` check saw the phase margin fall to 6.8 to 17.3 degrees over the corners.
+
+## Headroom
+
+`benches/opamp/cascode_op.sp` prints vds less vdsat of every first-stage device at the operating point of the loop-gain bench, on the schematic, because extraction renumbers the devices. `python -m alglayoutkit.sizing.headroom` reads its runs, prints the table and fails unless the NMOS cascodes m3 and m4 keep at least 50 mV over vdsat at every corner. `tests/test_headroom.py` runs the bench through both configurations, so the 11 op-amp corners and the three crossing corners that they do not share are held in CI.
+
+| corner | m1 | m2 | m3 | m4 | m5 | m6 | m7 | m8 |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 187 | 187 | 145 | 150 | 271 | 271 | 598 | 592 |
+| tt_0 | 232 | 232 | 88 | 93 | 253 | 253 | 673 | 668 |
+| tt_85 | 93 | 93 | 265 | 271 | 308 | 308 | 439 | 432 |
+| ss_0 | 264 | 264 | 64 | 65 | 244 | 244 | 692 | 692 |
+| ss_85 | 125 | 125 | 244 | 246 | 307 | 307 | 451 | 450 |
+| ff_0 | 200 | 200 | 109 | 118 | 264 | 264 | 650 | 641 |
+| ff_85 | 63 | 63 | 281 | 292 | 315 | 315 | 420 | 409 |
+| sf_0 | 161 | 161 | 97 | 92 | 248 | 248 | 717 | 722 |
+| sf_85 | 23 | 23 | 274 | 271 | 302 | 302 | 484 | 487 |
+| fs_0 | 301 | 301 | 80 | 95 | 258 | 258 | 629 | 614 |
+| fs_85 | 164 | 164 | 256 | 272 | 315 | 315 | 394 | 378 |
+| ff_85_lowvdd | 52 | 52 | 113 | 123 | 298 | 298 | 438 | 428 |
+| ss_27_fastpassives | 233 | 233 | 89 | 86 | 306 | 306 | 570 | 573 |
+| ff_27_slowpassives | 141 | 141 | 199 | 212 | 246 | 246 | 614 | 601 |
+
+All figures are in mV, from `python -m alglayoutkit.sizing.headroom` on the runs of `signoff sim signoff/opamp.toml cascode_op --schematic` and the same for `signoff/opamp_crossings.toml`, made on the work tree of commit ca16676 before it was committed. The least is m3 at ss_0, 64 mV. Before the mirror went to 32 / 2 um, m3 read -10 mV at ss_0 and about 0 mV at tt_0, sf_0 and fs_0.
+
+The stack from `d1` down to the tail node holds about 0.45 V at the corners at 1.8 V, and its split between the cascode and the pair moves with temperature. `vcn` comes from two stacked NMOS diodes and falls by about 130 mV from 0 to 85 C, while `d1` rises, so the cascodes are tightest cold and the input pair hot. The pair keeps only 23 mV over vdsat at sf_85 and 52 mV at ff_85_lowvdd. No row is missed there (the DC gain reads 98.8 dB at sf_85), and a lower `vcn` would take that margin from the pair, so `vcn` is left where it was.
 
 ## Reset, power-up and supply rejection
 
 `benches/opamp/reset.sp` runs A1 as the correlated double sampler holds it, with C2 from C1 and ideal capacitors of C1, Ct, C2 and C3. After a first reset and a transfer that takes the output to 1.4 V or 0.4 V, the reset starts at 2 us: our `tgate` closes across C2, C1's bottom plate returns to `vcm`, and for the 50 ns of phi3 two `tgate`s in parallel precharge `vcds` to `vcm` while one more holds `o1` at `vrep`. The residual is the output 250 ns after the reset starts against its value at 3.5 us, and `reset_residual_mv` is the larger of the two in magnitude. In an earlier run with a 15.6 kohm nulling resistor, one switch on `vcds` left 0.97 mV at ss_0, where its 6.9 kohm charges 2.7 pF too slowly for 50 ns, and two left 0.40 mV, so the channel will want the double switch there. Without the precharge (the switches' gates tied low) the falling output kept 3.5 mV at tt_27, against 0.01 mV with it, which `tests/test_bias.py` holds.
 
-`benches/opamp/powerup.sp` ramps `vdd` from 0 V in 1 us and in 1 ms with every node at 0 V and reads the bias current 20 us after the ramp against its operating-point value. The ratio is 0.999 or more at every corner. The bench does not show the start-up's need: with ms3 removed (`tests/faults/startup_removed.patch`) it still reads 1.0, because from 0 V the PMOS gates start low and the core starts by itself. That case stands in `signoff/pending` as `tests:bias_startup_removed`.
+`benches/opamp/powerup.sp` reads the bias current in three starts against its operating-point value. Twice `vdd` ramps from 0 V, in 1 us and in 1 ms, with every node at 0 V, and the current is read 20 us after the ramp. From 0 V the PMOS gates start low and the core starts by itself, so these two cannot show the start-up's need. In the third, `vdd` stands at its value and `.ic` holds the core in its zero-current state (`vp` at `vdd`, `vn` at 0 V) for the initial point, and the current is read 10 us after it is let go. `bias_startup_ratio` is the least of the three. The transients use Gear integration, because a current read at one time point rang by up to 6 % under the trapezoidal rule. Every ratio reads 1.0000 at every corner. With ms3 removed (`tests/faults/startup_removed.patch`) the third start reads 5.4e-6 to 8.0e-6 over the corners, and the fault is a `[[fault]]` of `signoff/opamp.toml` that the `bias_startup` row catches.
 
 `benches/opamp/psrr.sp` puts an AC signal of 1 on `vdd`, which feeds the op-amp and the bias block, and reads the buffer's output at 1 kHz.
 
 ## Supply
 
-`reports/opamp_sizing.md` gives each corner's supply current of the op-amp and of the bias block, one op-amp's share, and an estimate of the channel with the DAC's 3.8 uA and the clocks' 1 uA. At tt_27 the op-amp takes 23.0 uA and the channel comes to 57.2 uA. At ff_85 the bias current is 1.44 times that of tt_27, and the channel comes to 79.0 uA against the specification's 80 uA, which `tests/test_opamp_sizing.py` holds. With both cascode-bias branches at the full current, two replica units running all the time and the replica's reference at the full current, it came to 85.3 uA. The margin of 1 uA is thin, and the channel's own supply bench decides.
+`reports/opamp_sizing.md` gives each corner's supply current of the op-amp and of the whole bias block, one op-amp's share, and an estimate of the channel. The loop-gain bench prints the op-amp's current, the bias block's with A1's bias current in it, that bias current, and what the block draws more with its boost on. The channel is two op-amps, the bias block with A2's bias current added and the boost for the 5 % of the cycle that phi3 takes, the DAC's 3.8 uA from the Budgets section, and 14 switches at the 221 nA that the extracted `tgate` draws from its clock inverters at ff_85 ([tgate.md](tgate.md)).
+
+| item at ff_85 | before the third reading's repairs (uA) | now (uA) |
+|---|---|---|
+| two op-amps | 65.2 | 64.3 |
+| bias block with both bias currents and the boost | 9.0 | 5.5 |
+| DAC, worst code | 3.8 | 3.8 |
+| clock inverters of 14 switches | 1.0 | 3.1 |
+| channel | 79.0 | 76.7 |
+
+The first column is from the sizing report of commit 0f44ba9 (the run at e51b6a7), and the second from the report regenerated from the run at ca16676. Four changes took 4.4 uA out of the op-amps and the bias block at ff_85, while the unity-gain frequency at ss_0 went from 4.57 to 4.81 MHz and the least phase margin from 58.9 to 63.3 degrees:
+
+- the cascode-bias branches carry an eighth of the unit current instead of a quarter (0.7 uA for two op-amps);
+- the bias core runs at a quarter of the op-amps' current, with each output four repeats of the core's PMOS (2.2 uA);
+- the replica's standing copy carries a quarter of the unit current instead of all of it, and its reference a quarter instead of half (1.4 uA together);
+- the resistor was set to 60 um, which gives the op-amp 0.80 uA of bias current at ss_0 against 0.81 uA before. The mirror's change alone raised the unity-gain frequency at ss_0.
+
+The clock current was counted at 1 uA before it was measured. At ff_85 nearly half of the 221 nA is leakage of the inverters' off devices, which does not fall with the clock rate. `tests/test_opamp_sizing.py` holds the estimate at ff_85 under 77 uA, and the channel's own supply bench decides.
 
 ## Comparisons
 
 | figure | sizing or hand figure | simulation | test |
 |---|---|---|---|
-| input noise at 10 Hz, 1 kHz, 100 kHz | 1646, 236, 47.9 nV/rtHz | 1601, 230, 47.2 nV/rtHz (`.noise`, tt_27) | within 25 % |
-| DC gain, each device at its drain voltage from `benches/opamp/opamp_op.sp` | 113.5 dB | 115.1 dB (loop gain, tt_27) | within 4 dB |
-| offset sigma | 1.02 mV | 1.29 mV over 40 samples | within 35 % |
+| input noise at 10 Hz, 1 kHz, 100 kHz | 1699, 239, 48.6 nV/rtHz | 1655, 234, 47.9 nV/rtHz (`.noise`, tt_27) | within 25 % |
+| DC gain, each device at its drain voltage from `benches/opamp/opamp_op.sp` | 113.2 dB | 114.9 dB (loop gain, tt_27) | within 4 dB |
+| offset sigma | 1.16 mV | 1.42 mV over 40 samples | within 35 % |
 | reset with and without the precharge | | 0.01 and 3.5 mV, falling, tt_27 | the bare case over 2 mV and at least 20 times worse |
 
-The sizing's own DC gain (121.7 dB) takes every device at 0.6 V and reads 7 dB high, because the pair, the NMOS cascodes and the PMOS mirror sit at 0.2 to 0.3 V, where gm/gds is two to eight times lower. The hand figure of the test reads each device's drain voltage from the operating point instead, and leaves out the cascodes' body transconductance.
+The sizing's own DC gain (120.7 dB) takes every device at 0.6 V and reads 7 dB high, because the pair, the NMOS cascodes and the PMOS mirror sit at 0.2 to 0.3 V, where gm/gds is two to eight times lower. The hand figure of the test reads each device's drain voltage from the operating point instead, and leaves out the cascodes' body transconductance.

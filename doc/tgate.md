@@ -71,7 +71,7 @@ The kT/C shortfall is in the kit's noise model, not in the capacitance: the dens
 | tt_27 | 104.2 | 0.6 | 103.5 | 1.46 |
 | ff_85 | 221.0 | 99.8 | 121.2 | 3.09 |
 
-The figures come from `.venv/bin/python -m pytest -q tests/test_tgate_clock.py` on the work tree over commit e0fbf93, before the deck and the test were committed. No other corner was run, and no channel of 14 switches was simulated. The last column is the per-switch figure times 14.
+The figures come from `.venv/bin/python -m pytest -q tests/test_tgate_clock.py` on the work tree over commit e0fbf93, with the deck and the test as committed in ca16676. No other corner was run, and no channel of 14 switches was simulated. The last column is the per-switch figure times 14.
 
 At ff_85 nearly half the current is leakage. The bench reads 133 nA with `phi` high, through the off transistors of `inv1` and `inv3`, and 67 nA with `phi` low, through that of `inv2` alone. This part does not fall with the clock rate.
 

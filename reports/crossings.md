@@ -25,14 +25,14 @@ The mirror's worst point is the PMOS mirror at 1.62 V with its output at 1.3 V, 
 
 ## Op-amp at the crossings
 
-`make crossings` also runs `signoff run signoff/opamp_crossings.toml`, which holds the op-amp's locked rows and our own rows of `signoff/opamp.toml` at the crossing corners of `signoff/opamp_crossings.limits.toml`. Neither the op-amp nor the bias block has a layout, so each row holds on the schematic, and the run ends on SIGNOFF OPEN with the five rows' layout items in `signoff/pending`. The figures below are from that run on the working tree of commit 3fd0971, with the op-amp's mirror at 16 / 4 um and its cascode-bias branches at a quarter of the unit's current, as committed next.
+`make crossings` also runs `signoff run signoff/opamp_crossings.toml`, which holds the op-amp's locked rows and our own rows of `signoff/opamp.toml` at the crossing corners of `signoff/opamp_crossings.limits.toml`. Neither the op-amp nor the bias block has a layout, so each row holds on the schematic, and the run ends on SIGNOFF OPEN with the five rows' layout items in `signoff/pending`. The figures below are from that run on the work tree of commit ca16676, with the op-amp's mirror at 32 / 2 um, its cascode-bias branches at an eighth of the unit's current and the bias core at a quarter of the op-amps' current.
 
 | corner | DC gain (dB) | phase margin (deg) | PSRR at 1 kHz (dB) | reset residual (mV) | start-up ratio | replica (mV) |
 |---|---|---|---|---|---|---|
-| tt_27 | 115.1 | 64.8 | 70.3 | -0.009 | 1.0000 | 12.3 |
-| ss_0 | 112.3 | 70.0 | 55.2 | -0.571 | 0.9995 | 9.2 |
-| ff_85_lowvdd | 99.0 | 58.7 | 41.8 | 0.007 | 0.9998 | 20.0 |
-| ss_27_fastpassives | 113.1 | 58.5 | 58.2 | -0.001 | 1.0000 | 10.5 |
-| ff_27_slowpassives | 114.8 | 70.4 | 73.2 | -0.461 | 1.0000 | 14.1 |
+| tt_27 | 114.9 | 69.1 | 76.5 | -0.035 | 1.0000 | 14.1 |
+| ss_0 | 110.6 | 74.1 | 74.2 | -0.527 | 1.0000 | 14.2 |
+| ff_85_lowvdd | 99.3 | 63.0 | 77.5 | -0.002 | 1.0000 | 17.1 |
+| ss_27_fastpassives | 112.0 | 63.0 | 78.7 | 0.001 | 1.0000 | 14.5 |
+| ff_27_slowpassives | 114.7 | 74.7 | 74.5 | -0.696 | 1.0000 | 14.2 |
 
-Every row holds. The stretch row `psrr` falls to 41.8 dB at ff_85_lowvdd. At 1.62 V the PMOS mirror's gate node `d1` sits about 0.1 V over the reference cascode's source `a1`, so m3 is close to the edge of saturation and the two halves of the first stage no longer match well. The gain still reads 99 dB there. The miss stands under `tests:opamp_psrr_crossings`. A mirror of 8 / 4 um read 20.1 dB there, and the mend goes on with a mirror of less source-gate voltage or a lower `vcn`, within the offset budget.
+Every row holds, the stretch row `psrr` included. With the mirror at 16 / 4 um it read 41.8 dB at ff_85_lowvdd, where the PMOS mirror's gate node `d1` left the reference cascode m3 close to the edge of saturation. The 32 / 2 um mirror stands about 100 mV lower in source-gate voltage, and m3 keeps 113 mV over vdsat there ([doc/opamp.md](../doc/opamp.md), Headroom).

@@ -7,59 +7,59 @@
 |---|---|---|
 | m1, m2 | input pair | 16 / 2 |
 | m3, m4 | NMOS cascodes | 4 / 0.5 |
-| m5, m6 | PMOS mirror | 16 / 4 |
+| m5, m6 | PMOS mirror | 32 / 2 |
 | m7, m8 | PMOS cascodes | 4 / 0.5 |
 | m9 | tail, 6 units | 1 / 2 each |
 | m10 | second stage | 20 / 0.5 |
 | m11 | sink, 16 units | 1 / 2 each |
 | mb1 | bias unit's diode | 1 / 2 |
-| mb2 | cascode-bias sink, 1/4 of a unit | 1 / 8 |
-| mb3, mb4 | PMOS cascode bias | 0.5 / 16 |
-| mb5, mb6 | NMOS cascode bias | 2 / 0.5 |
+| mb2 | cascode-bias sink, 1/8 of a unit | 1 / 16 |
+| mb3, mb4 | PMOS cascode bias, 2 in series each | 0.5 / 16 each |
+| mb5, mb6 | NMOS cascode bias | 1 / 0.5 |
 | cc | Miller capacitor, 1.474 pF | 27 / 27 |
 | rz | nulling resistor, 17.3 kohm | 0.69 / 5.5 |
 
 | figure | sizing at tt_27 | target |
 |---|---|---|
-| supply current | 23.5 uA | about 23 uA |
+| supply current | 23.2 uA | about 23 uA |
 | input pair gm | 62.3 uS | |
 | second-stage gm | 0.220 mS | at least 0.3 mS |
 | p2, nulling zero | 6.99 MHz, 8.44 MHz | |
-| unity-gain frequency | 5.46 MHz | at least 4.5 MHz |
-| phase margin, from p1, p2, the mirror's pole and zero and the nulling zero | 69.0 deg | at least 55 deg |
-| DC gain, every device at 0.6 V | 121.7 dB | at least 70 dB |
-| offset sigma | 1.020 mV | at most 1.5 mV |
-| input noise at 10 Hz, thesis expression | 1646.3 nV/rtHz | |
-| input noise at 1000 Hz, thesis expression | 235.6 nV/rtHz | |
-| input noise at 100000 Hz, thesis expression | 47.9 nV/rtHz | |
+| unity-gain frequency | 5.73 MHz | at least 4.5 MHz |
+| phase margin, from p1, p2, the mirror's pole and zero and the nulling zero | 71.6 deg | at least 55 deg |
+| DC gain, every device at 0.6 V | 120.7 dB | at least 70 dB |
+| offset sigma | 1.162 mV | at most 1.5 mV |
+| input noise at 10 Hz, thesis expression | 1698.9 nV/rtHz | |
+| input noise at 1000 Hz, thesis expression | 239.4 nV/rtHz | |
+| input noise at 100000 Hz, thesis expression | 48.6 nV/rtHz | |
 
 Targets the sizing misses: second-stage gm 0.2195 mS, under the target of 0.3 mS.
 
-The rows below are the extremes of `signoff run signoff/opamp.toml` at commit e51b6a7, on the schematic, over the 11 corners or the 40 mismatch samples at tt_27.
+The rows below are the extremes of `signoff run signoff/opamp.toml` at commit ca16676, on the schematic, over the 11 corners or the 40 mismatch samples at tt_27.
 
 | row | least | where | greatest | where | limit |
 |---|---|---|---|---|---|
-| `bias_startup` | 0.9995 | ss_0 | 1 | tt_85 | at least 0.95 (ours) |
-| `dc_gain` | 98.8 | sf_85 | 115.6 | fs_85 | at least 70 dB |
-| `dc_gain_mismatch` | 114.6 | tt_27 sample 25 | 115.5 | tt_27 sample 18 | at least 70 dB |
-| `phase_margin` | 58.92 | ff_85 | 70.4 | ss_85 | at least 55 deg |
-| `phase_margin_mismatch` | 61.7 | tt_27 sample 18 | 66.45 | tt_27 sample 13 | at least 55 deg |
-| `psrr` | 55.18 | ss_0 | 75.83 | fs_85 | at least 50 dB (stretch) |
-| `replica_level` | 8.799 | fs_0 | 17.22 | ff_85 | 0 to 50 mV (ours) |
-| `reset_residual` | -0.5713 | ss_0 | 0.0287 | fs_0 | -1 to 1 mV (ours) |
+| `bias_startup` | 1 | ff_0 | 1 | tt_85 | at least 0.95 (ours) |
+| `dc_gain` | 98.85 | sf_85 | 115.9 | fs_85 | at least 70 dB |
+| `dc_gain_mismatch` | 114.1 | tt_27 sample 28 | 115.4 | tt_27 sample 16 | at least 70 dB |
+| `phase_margin` | 63.28 | ff_0 | 74.88 | ss_85 | at least 55 deg |
+| `phase_margin_mismatch` | 65.71 | tt_27 sample 12 | 71.47 | tt_27 sample 40 | at least 55 deg |
+| `psrr` | 74.21 | ss_0 | 78.77 | ff_85 | at least 50 dB (stretch) |
+| `replica_level` | 12.83 | fs_0 | 15.81 | sf_85 | 0 to 50 mV (ours) |
+| `reset_residual` | -0.5275 | ss_0 | 0.6426 | ss_85 | -1 to 1 mV (ours) |
 
-The supply currents come from the same run's loop-gain bench, where the op-amp and the bias block have supplies of their own. The share of one op-amp adds half the bias block with A2's bias and the phi3 boost put back, and the channel is two shares, the DAC's 3.8 uA and the clocks' 1 uA, against the specification's 80 uA.
+The supply currents come from the same run's loop-gain bench, where the op-amp and the bias block have supplies of their own. The whole bias block is the bench's, which feeds A1's bias, with A2's bias added and the phi3 boost for 5% of the cycle. One op-amp's share adds half the block, and the channel is two shares, the DAC's 3.8 uA and the clock inverters of 14 switches at 221 nA each (3.09 uA, the extracted `tgate` at ff_85), against the specification's 80 uA. The clock figure of ff_85 stands at every corner, and the switch draws less elsewhere (104 nA at tt_27).
 
-| corner | op-amp (uA) | bias block in the bench (uA) | one op-amp's share (uA) | channel (uA) |
+| corner | op-amp (uA) | bias block (uA) | one op-amp's share (uA) | channel (uA) |
 |---|---|---|---|---|
-| ff_0 | 25.2 | 5.03 | 28.7 | 62.3 |
-| ff_85 | 32.6 | 6.51 | 37.1 | 79.0 |
-| fs_0 | 21.1 | 4.28 | 24.0 | 52.9 |
-| fs_85 | 27.2 | 5.53 | 31.1 | 66.9 |
-| sf_0 | 21.1 | 4.20 | 24.0 | 52.8 |
-| sf_85 | 27.3 | 5.44 | 31.1 | 66.9 |
-| ss_0 | 18.1 | 3.67 | 20.6 | 46.1 |
-| ss_85 | 23.4 | 4.75 | 26.7 | 58.2 |
-| tt_0 | 21.1 | 4.24 | 24.0 | 52.9 |
-| tt_27 | 23.0 | 4.63 | 26.2 | 57.2 |
-| tt_85 | 27.2 | 5.48 | 31.1 | 66.9 |
+| ff_0 | 24.6 | 4.22 | 26.7 | 60.4 |
+| ff_85 | 32.1 | 5.54 | 34.9 | 76.7 |
+| fs_0 | 20.7 | 3.56 | 22.5 | 51.9 |
+| fs_85 | 27.1 | 4.67 | 29.4 | 65.7 |
+| sf_0 | 20.8 | 3.53 | 22.6 | 52.0 |
+| sf_85 | 27.2 | 4.65 | 29.5 | 65.9 |
+| ss_0 | 17.9 | 3.05 | 19.4 | 45.7 |
+| ss_85 | 23.4 | 4.02 | 25.5 | 57.8 |
+| tt_0 | 20.8 | 3.55 | 22.5 | 52.0 |
+| tt_27 | 22.7 | 3.89 | 24.7 | 56.3 |
+| tt_85 | 27.1 | 4.66 | 29.5 | 65.8 |
