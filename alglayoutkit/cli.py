@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .blocks.bias import bias
-from .blocks.opamp import opamp
+from .blocks.opamp import OpAmp, opamp
 from .primitives.caparray import CapArray, caparray_cds, caparray_lp
 from .primitives.diffpair import DiffPair, diffpair_cc, diffpair_id
 from .primitives.guardring import GuardRing, Ringed, guardring
@@ -37,6 +37,7 @@ CELLS = {
     "mirror_n": mirror_n,
     "mirror_p": mirror_p,
     "resarray": resarray,
+    "opamp": opamp,
 }
 
 # built as an input of the ring check only: a ring alone holds no device for LVS to match
@@ -44,7 +45,6 @@ CHECK_INPUTS = {"guardring"}
 
 # blocks with a netlist and no layout yet
 BLOCKS = {
-    "opamp": opamp,
     "bias": bias,
 }
 
@@ -57,7 +57,7 @@ def holding(kinds: type | tuple[type, ...]) -> list[str]:
 def ring_spec(name: str) -> str | None:
     """CELL:p=NET,n=NET for a cell drawn with guard rings, the argument of the ring check."""
     cell = CELLS[name]()
-    ring = cell.ring if isinstance(cell, Ringed) else cell if isinstance(cell, GuardRing) else None
+    ring = cell if isinstance(cell, GuardRing) else getattr(cell, "ring", None)
     if ring is None:
         return None
     return f"{name}:p={ring.p_net},n={ring.n_net}"
@@ -93,7 +93,7 @@ def main(argv: list[str] | None = None) -> int:
         print(" ".join(BLOCKS))
         return 0
     if args.list_fets:
-        print(" ".join(holding((DiffPair, Mirror))))
+        print(" ".join(holding((DiffPair, Mirror, OpAmp))))
         return 0
     if args.list_rings:
         print(" ".join(spec for spec in map(ring_spec, CELLS) if spec))

@@ -57,10 +57,11 @@ class Finger:
 
 @dataclass
 class Row:
-    """Fingers of one device size, left to right."""
+    """Fingers of one device size, left to right, the first at x = offset."""
 
     device: Mosfet
     fingers: list[Finger]
+    offset: float = 0.0
 
     def __post_init__(self):
         if self.device.pad != "top":
@@ -77,11 +78,11 @@ class Row:
         """Centre of a source or drain stripe from the finger's centre."""
         return self.device.l / 2 + 0.145
 
-    def sd_nets(self, body: str) -> list[str]:
+    def sd_nets(self, body: str, jumpers: frozenset[str] = frozenset()) -> list[str]:
         nets = []
         for f in self.fingers:
             for net in (f.source, f.drain):
-                if net != body and net not in nets:
+                if net != body and net not in jumpers and net not in nets:
                     nets.append(net)
         return nets
 
@@ -106,11 +107,17 @@ class RowFrame:
 
 
 class FetRows:
-    """Rows of one transistor kind on one body net, stacked from the bottom."""
+    """Rows of one transistor kind on one body net, stacked from the bottom.
 
-    def __init__(self, rows: list[Row], body: str, internal: tuple[str, ...] = ()):
+    A jumper net joins a finger's drain to the next finger's source in metal1 and gets no
+    track. riser_x places the risers, so that groups stacked above each other share them.
+    """
+
+    def __init__(self, rows: list[Row], body: str, internal: tuple[str, ...] = (),
+                 jumpers: tuple[str, ...] = (), riser_x: dict[str, float] | None = None):
         quote(body)
         self.internal = set(internal)
+        self.jumpers = frozenset(jumpers)
         kinds = {row.device.kind for row in rows}
         if len(kinds) != 1:
             raise LayoutError("all rows must hold one transistor kind")
@@ -121,18 +128,26 @@ class FetRows:
         if len(set(names)) != len(names):
             raise LayoutError("finger names repeat")
         for row in rows:
-            count = len(row.sd_nets(body))
+            count = len(row.sd_nets(body, self.jumpers))
             if count and row.device.w / count < SD_TRACK_MIN_PITCH:
                 raise LayoutError(f"{count} source and drain nets do not fit over a {row.device.w} um finger")
+        self.joins = self._joins()
         self.frames = self._frames()
         self.x_left = -max(row.pitch for row in rows) / 2 - (STRAP_SPACE if len(rows) > 1 else 0.0)
         self.x_end = max(self.finger_x(row, len(row.fingers) - 1) + row.pitch / 2 for row in rows)
         self.nets = []
         for row in rows:
-            for net in row.sd_nets(body) + row.gate_nets(body):
+            for net in row.sd_nets(body, self.jumpers) + row.gate_nets(body):
                 if net not in self.nets:
                     self.nets.append(net)
-        self.riser_x = {net: self.x_end + RISER_GAP + k * RISER_PITCH for k, net in enumerate(self.nets)}
+        if riser_x is None:
+            riser_x = {net: self.x_end + RISER_GAP + k * RISER_PITCH for k, net in enumerate(self.nets)}
+        missing = [net for net in self.nets if net not in riser_x]
+        if missing:
+            raise LayoutError(f"no riser for {', '.join(missing)}")
+        if min(riser_x[net] for net in self.nets) < self.x_end + RISER_GAP - 1e-9:
+            raise LayoutError("a riser stands over the fingers")
+        self.riser_x = {net: riser_x[net] for net in self.nets}
         self.risers = {}
         for net, x in self.riser_x.items():
             ys = [frame.sd_tracks[net] for frame in self.frames if net in frame.sd_tracks]
@@ -143,7 +158,19 @@ class FetRows:
 
     @staticmethod
     def finger_x(row: Row, k: int) -> float:
-        return k * row.pitch
+        return row.offset + k * row.pitch
+
+    def _joins(self) -> list[tuple[int, int]]:
+        """Row and finger of each jumper: finger k's drain meets finger k + 1's source."""
+        joins = []
+        for net in sorted(self.jumpers):
+            ends = [(r, k, side) for r, row in enumerate(self.rows) for k, f in enumerate(row.fingers)
+                    for side, n in (("source", f.source), ("drain", f.drain)) if n == net]
+            if len(ends) != 2 or ends[0][2] != "drain" or ends[1][2] != "source" \
+                    or ends[0][0] != ends[1][0] or ends[1][1] != ends[0][1] + 1:
+                raise LayoutError(f"jumper {net} must be one finger's drain and the next finger's source")
+            joins.append(ends[0][:2])
+        return joins
 
     def _frames(self) -> list[RowFrame]:
         frames = []
@@ -153,7 +180,7 @@ class FetRows:
             diffusion = (tap[1] + TAP_GAP, tap[1] + TAP_GAP + row.device.w)
             origin = row.device.origin_for_diff_edge("bottom", diffusion[0])
             pad = row.device.pad_m1(origin)
-            nets = row.sd_nets(self.body)
+            nets = row.sd_nets(self.body, self.jumpers)
             sd = {net: diffusion[0] + (k + 0.5) * row.device.w / len(nets) for k, net in enumerate(nets)}
             gates = {net: pad[1] + GATE_TRACK_FIRST + k * GATE_TRACK_PITCH
                      for k, net in enumerate(row.gate_nets(self.body))}
@@ -198,6 +225,8 @@ class FetRows:
                 x = self.finger_x(row, k)
                 for side, net in ((-1, f.source), (1, f.drain)):
                     xs = x + side * row.stripe_x
+                    if net in self.jumpers:
+                        continue
                     if net == self.body:
                         s.paint("m1", Rect(xs - STRIPE_HALF, frame.tap[1] - 0.1, xs + STRIPE_HALF, frame.diffusion[0] + 0.2))
                     else:
@@ -210,6 +239,12 @@ class FetRows:
                 xs = [self.finger_x(row, k) + side * row.stripe_x
                       for k, f in enumerate(row.fingers) for side, n in ((-1, f.source), (1, f.drain)) if n == net]
                 self._track(s, net, min(xs), y)
+
+        for r, k in self.joins:
+            row, frame = self.rows[r], self.frames[r]
+            x0 = self.finger_x(row, k) + row.stripe_x - STRIPE_HALF
+            x1 = self.finger_x(row, k + 1) - row.stripe_x + STRIPE_HALF
+            s.paint("m1", Rect(x0, frame.diffusion[0], x1, frame.diffusion[1]))
 
         s.comment("gates")
         for row, frame in zip(self.rows, self.frames):

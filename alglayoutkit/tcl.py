@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -68,6 +69,8 @@ class Rect:
 class TclScript:
     cell: str
     lines: list[str] = field(default_factory=list)
+    # every box and placement is moved by this much (um)
+    offset: tuple[float, float] = (0.0, 0.0)
 
     def __post_init__(self):
         quote(self.cell)
@@ -82,7 +85,18 @@ class TclScript:
     def comment(self, text: str) -> None:
         self.lines += ["", f"# {text}"]
 
+    @contextmanager
+    def shifted(self, dx: float, dy: float):
+        """Draw what follows moved by dx, dy."""
+        saved = self.offset
+        self.offset = (saved[0] + dx, saved[1] + dy)
+        try:
+            yield
+        finally:
+            self.offset = saved
+
     def box(self, rect: Rect) -> None:
+        rect = rect.moved(*self.offset)
         self.lines.append(
             f"box values {um(rect.x0)} {um(rect.y0)} {um(rect.x1)} {um(rect.y1)}"
         )
@@ -113,7 +127,7 @@ class TclScript:
 
     def place(self, master: str, instance: str, x: float, y: float) -> None:
         self.lines += [
-            f"box position {um(x)} {um(y)}",
+            f"box position {um(x + self.offset[0])} {um(y + self.offset[1])}",
             f"getcell $def({quote(master)}) child 0 0",
             f"identify {quote(instance)}",
             "select clear",

@@ -46,7 +46,7 @@ def test_start_up_pulls_the_pmos_gates_down():
 def test_replica_boost_only_in_phi3():
     d = devices()
     assert d["mn5"][:3] == ["vrep", "phi3", "boost"]
-    assert d["mpr"][:3] == ["vrep", "vrep", "vdd"]
+    assert all(d[f"mpr_{k}"][:3] == ["vrep", "vrep", "vdd"] for k in range(6))
 
 
 @pytest.mark.parametrize("change,message", [(dict(ratio=1), "ratio"), (dict(boost_units=-1), "boost_units"),
@@ -111,12 +111,12 @@ def test_start_up_removed_leaves_no_current(tmp_path):
 @pytest.fixture(scope="module")
 def reset_runs():
     _, printed = signoff_sim(CONFIG, "reset", "--schematic", "--corner", "fs_0")
-    _, other = signoff_sim(CONFIG, "reset", "--schematic", "--corner", "ss_85")
+    _, other = signoff_sim(CONFIG, "reset", "--schematic", "--corner", "ss_0")
     return {**printed, **other}
 
 
 def test_reset_reports_the_larger_residual_in_either_order(reset_runs):
-    # at fs_0 the falling output leaves more, at ss_85 the rising one
+    # at fs_0 the falling output leaves more, at ss_0 the rising one
     orders = set()
     for corner, figures in reset_runs.items():
         falling, rising = figures["residual_falling_mv"], figures["residual_rising_mv"]

@@ -50,7 +50,7 @@ def test_clean_cells_pass(layouts, capsys):
         f"check-centroid: PASS {cell}, worst {worst} at 0.000 um (limit 0.05 um)"
         for cell, worst in zip(CELLS, ["nfet da/ga/tail", "pfet da/ga/tail", "nfet da/ga/tail", "nfet iin/vc/n1"])]
     assert "centroid mirror nfet n2/iin/vss: 2 fingers, 4 um wide at l 1 um, " \
-           "0.000 um from the centroid of the nfet fingers of that length" in out
+           "0.000 um from the centroid of the nfet fingers of that size" in out
 
     assert dummies.main(["--build", build, "--kind", "fets", *CELLS]) == 0
     out = capsys.readouterr().out.splitlines()

@@ -67,3 +67,22 @@ def test_missing_file_cannot_be_judged(folder, missing):
     (folder / missing).unlink()
     with pytest.raises(CheckError):
         read_fets(folder, "cell", role="cell")
+
+
+PASSIVE = """\
+device csubckt sky130_fd_pr__cap_mim_m3_1 6745 810 6746 811 w=5400 l=5400 "None" "nz" 21056 0 "out" 0 31630560,22504
+device rsubckt sky130_fd_pr__res_xhigh_po_0p69 15361 786 15362 787 l=1068 "vss" "nz" 0 0 "o1" 138 59616,1140
+"""
+
+
+def test_passives_of_a_cell_are_passed_over(folder):
+    path = folder / "cell.ext"
+    path.write_text(path.read_text() + PASSIVE)
+    fets, _ = read_fets(folder, "cell", role="cell")
+    assert [f.kind for f in fets] == ["n", "p"]
+    # a switch holds none, and the resistor's line, with no w, cannot even be read as a transistor
+    with pytest.raises(CheckError, match="device has no whole w and l"):
+        read_fets(folder, "cell")
+    path.write_text(EXT + PASSIVE.splitlines(True)[0])
+    with pytest.raises(CheckError, match="cap_mim_m3_1 is not a transistor of the switch"):
+        read_fets(folder, "cell")

@@ -28,12 +28,16 @@ def test_a_block_placing_arrays_is_listed(monkeypatch, capsys):
     assert capsys.readouterr().out.split() == ["tgate", "tgate_ring", "channel"]
 
 
-def test_signed_off_cells_are_the_configuration_s(root, capsys):
-    config = tomllib.loads((root / "signoff" / "primitives.toml").read_text())
+def test_signed_off_cells_are_the_configurations(root, capsys):
+    drawn = []
+    for name in ("primitives", "opamp"):
+        config = tomllib.loads((root / "signoff" / f"{name}.toml").read_text())
+        blank = {cell["name"] for cell in config.get("cell", []) if cell.get("layout") == ""}
+        drawn += [cell for cell in config["library"]["cells"] if cell not in blank and cell not in drawn]
     assert cli.main(["--list-signoff"]) == 0
     listed = capsys.readouterr().out.split()
     assert "guardring" not in listed
-    assert listed == config["library"]["cells"]
+    assert sorted(listed) == sorted(drawn)
 
 
 @pytest.mark.parametrize("check", [centroid, dummies])

@@ -29,10 +29,10 @@ def test_tail_and_sink_are_repeats_of_the_bias_unit():
 def test_telescopic_path_and_second_stage():
     d = devices()
     # drain gate source body
-    assert d["m2"][:3] == ["a2", "inp", "tail"] and d["m1"][:3] == ["a1", "inn", "tail"]
-    assert d["m4"][:3] == ["o1", "vcn", "a2"] and d["m8"][:3] == ["o1", "vcp", "b2"]
-    assert d["m5"][1] == d["m6"][1] == "d1"
-    assert d["m10"][:3] == ["out", "o1", "vdd"]
+    assert d["m2_0"][:3] == ["a2", "inp", "tail"] and d["m1_0"][:3] == ["a1", "inn", "tail"]
+    assert d["m4_0"][:3] == ["o1", "vcn", "a2"] and d["m8_0"][:3] == ["o1", "vcp", "b2"]
+    assert d["m5_0"][1] == d["m6_0"][1] == "d1"
+    assert d["m10_0"][:3] == ["out", "o1", "vdd"]
     assert d["rz"][:2] == ["o1", "nz"] and d["cc"][:2] == ["nz", "out"]
 
 

@@ -183,10 +183,11 @@ def test_supplies_read_every_current(tmp_path):
 
 
 @pytest.mark.parametrize("log,message", [
-    (LOG.replace("ibias_ua = 1.0\n", ""), "prints no ibias_ua"),
+    (LOG.replace("ibias_ua = 1.0\n", ""), "prints ibias_ua 0 times, not once"),
     (LOG.replace("boost_ua = 15.2", "boost_ua = 1,5"), "boost_ua '1,5' is not a number"),
-    (LOG.replace("bias_ua = 2.1", "bias_ua = nan"), "bias_ua 'nan' is not a current drawn"),
-    (LOG.replace("opamp_ua = 24.3", "opamp_ua = -24.3"), "opamp_ua '-24.3' is not a current drawn"),
+    (LOG.replace("bias_ua = 2.1", "bias_ua = nan"), "bias_ua 'nan' is not a number"),
+    (LOG.replace("opamp_ua = 24.3", "opamp_ua = -24.3"), "opamp_ua -24.3 is not a current drawn"),
+    (LOG + "boost_ua = 15.2\n", "prints boost_ua 2 times, not once"),
 ])
 def test_supplies_fail_on_a_missing_or_garbled_current(tmp_path, log, message):
     from alglayoutkit.sizing.opamp import supplies

@@ -23,7 +23,9 @@ class BiasSizes:
     resistor_l: float = 60.0
     # each output is this many repeats of the core's PMOS, so it carries the op-amp's unit current
     output_repeats: int = 4
-    replica: Size = Size(24.0, 0.5)
+    # the replica is repeats of one finger of the op-amp's second stage
+    replica: Size = Size(4.0, 0.5)
+    replica_repeats: int = 6
     boost_units: int = 15
     # the replica's reference runs at the core's current into a stack of nmos units, so each
     # boost unit carries the output current and a copy of the stack, standing, a quarter of it
@@ -35,7 +37,7 @@ class BiasSizes:
     kick: Size = Size(1.0, 1.0)
 
     def __post_init__(self):
-        for name in ("ratio", "output_repeats", "diode_stack", "boost_units", "pull_up_count"):
+        for name in ("ratio", "output_repeats", "replica_repeats", "diode_stack", "boost_units", "pull_up_count"):
             whole(name, getattr(self, name))
         if self.ratio < 2:
             raise LayoutError(f"ratio: {self.ratio} leaves the core without a gm to set")
@@ -43,16 +45,18 @@ class BiasSizes:
 
 @dataclass
 class Bias(Block):
-    """A beta multiplier of about 0.5 uA a branch, its copies, the replica level and a start-up.
+    """A beta multiplier of about a quarter of the op-amps' current a branch, its copies, the
+    replica level and a start-up.
 
     mn1 is the NMOS diode and mn2 the `ratio` times wider device on the resistor, each fed by a
-    PMOS of mp1 and mp2, the diode. mp3 and mp4 give twice the core's current to each op-amp's
-    ibias. mn3, a quarter unit, and the mn4 units, mirrored from mn6, pull current through mpr:
-    a quarter of the output current all the time and fifteen and a quarter times it in phi3,
-    when mpr is a copy of the op-amp's second stage at its current density and vrep sits at
-    the quiescent level of the first-stage output o1. In the zero-current state mn1's gate is
-    low, the long PMOS chain ms1 pulls the start node up, and ms3 pulls the PMOS gates down
-    until current flows; then ms2 holds the start node low and the chain draws 10 to 25 nA.
+    PMOS of mp1 and mp2, the diode. mp3 and mp4, each `output_repeats` copies of mp2, give each
+    op-amp's ibias its unit current. mp5 feeds the core's current into mn6, a stack of NMOS
+    units, so that each mn4 unit carries the unit current; mn3, a second stack, carries a quarter
+    of it all the time, and mn4 fifteen times it in phi3, through mpr. mpr is repeats of one
+    finger of the op-amp's second stage near its current density, so vrep sits at the quiescent
+    level of the first-stage output o1. In the zero-current state mn1's gate is low, the long
+    PMOS chain ms1 pulls the start node up, and ms3 pulls the PMOS gates down until current
+    flows; then ms2 holds the start node low and the chain draws 13 to 31 nA.
     """
 
     name: str = "bias"
@@ -86,7 +90,8 @@ class Bias(Block):
         for k in range(z.boost_units):
             n.add(nfet(z.nmos).spice(f"mn4_{k}", "boost", "vb", "vss", "vss"))
         n.add(nfet(z.boost_switch).spice("mn5", "vrep", "phi3", "boost", "vss"))
-        n.add(pfet(z.replica).spice("mpr", "vrep", "vrep", "vdd", "vdd"))
+        for k in range(z.replica_repeats):
+            n.add(pfet(z.replica).spice(f"mpr_{k}", "vrep", "vrep", "vdd", "vdd"))
 
         # start-up
         for k in range(z.pull_up_count):

@@ -4,9 +4,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..devices import MimCap, Resistor, positive
+from ..cell import Cell
+from ..devices import MimCap, Mosfet, Resistor, positive
 from ..netlist import Netlist
-from ..tcl import LayoutError
+from ..place import M3_W, RISER_GAP, RISER_PITCH, FetRows, Finger, Row
+from ..primitives.guardring import TAP_W, WELL_ENCLOSURE, GuardRing
+from ..tcl import LayoutError, Rect, TclScript
 from .block import Block, whole
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "o1", "ibias"]
@@ -38,7 +41,7 @@ class OpAmpSizes:
     stage2: Size = Size(20.0, 0.5)
     bias_p: Size = Size(0.5, 4.0)
     bias_cascode: Size = Size(8.0, 0.5)
-    miller: Size = Size(27.0, 27.0)
+    miller: Size = Size(26.5, 26.5)
     nulling_l: float = 5.5
     # each cascode-bias branch carries the unit's current over branch_share
     branch_share: int = 8
@@ -69,6 +72,56 @@ class OpAmpSizes:
         return Size(self.bias_cascode.w / self.branch_share, self.bias_cascode.l)
 
 
+# fingers of each matched device in the layout
+PAIR_FINGERS = 4
+MIRROR_FINGERS = 4
+CASCODE_FINGERS = 2
+STAGE2_FINGERS = 5
+# unit rows: sink, tail with the bias diode in its middle, sink; s sink, t tail, b bias, d dummy
+UNIT_ROWS = ("ssssdssss", "tttdbdttt", "ssssdssss")
+# the riser column, from the Miller capacitor's side to the nulling resistor's
+RISERS = ("out", "tail", "a1", "a2", "xc", "vcn", "inp", "inn", "vcp", "ibias", "b1", "b2", "d1", "o1")
+INTERNAL = ("tail", "a1", "a2", "xc", "vcn", "vcp", "b1", "b2", "d1")
+
+# floorplan (um)
+GROUP_GAP = 1.5
+CAP_GAP = 1.5
+PLATE_SPACE = 1.2
+RES_GAP = 1.5
+RING_SPACE = 0.6
+VIA1 = 0.26
+VIA2 = 0.28
+VIA3 = 0.32
+PATCH = 0.6
+STRAP_W = 0.6
+# the capacitor's bottom plate this far above the first unit row's tap
+ROW_BELOW_CAP = 1.0
+M4_SPACE = 0.3
+
+# cap_mim_m3_1 about its centre, for a plate of side w: metal3 bottom plate, metal4 top plate,
+# and the metal4 strip on the bottom plate along the right side
+def bottom_plate(w: float) -> Rect:
+    return Rect(-(w + 1.86) / 2, -(w + 0.4) / 2, (w + 1.86) / 2, (w + 0.4) / 2)
+
+
+def top_plate(w: float) -> Rect:
+    half = (w + 1.86) / 2
+    return Rect(-half + 0.395, -(w + 0.4) / 2 + 0.395, half - 1.855, (w + 0.4) / 2 - 0.395)
+
+
+def plate_strip(w: float) -> Rect:
+    half = (w + 1.86) / 2
+    return Rect(half - 0.5, -(w + 0.4) / 2 + 0.06, half - 0.02, (w + 0.4) / 2 - 0.06)
+
+
+# res_xhigh_po about the body's centre: metal1 pads from -0.055 to 2.05 um past each end,
+# and its implant 2.28 um past each end
+RES_PAD = (-0.055, 2.05)
+RES_PAD_HALF = 0.295
+RES_IMPLANT = 2.28
+RES_IMPLANT_HALF = 0.635
+
+
 @dataclass
 class OpAmp(Block):
     """Ports: supply, inputs, output, the first-stage output o1 and the bias current input.
@@ -86,38 +139,291 @@ class OpAmp(Block):
     port_names = tuple(PORTS)
 
     def netlist(self) -> Netlist:
+        """The drawn fingers without their dummies, so that a simulation sees the layout's widths."""
         z = self.sizes
         n = Netlist(self.name, self.ports)
-        nfet, pfet = self.nfet, self.pfet
-
-        # first stage
-        n.add(nfet(z.pair).spice("m1", "a1", "inn", "tail", "vss"))
-        n.add(nfet(z.pair).spice("m2", "a2", "inp", "tail", "vss"))
-        n.add(nfet(z.cascode_n).spice("m3", "d1", "vcn", "a1", "vss"))
-        n.add(nfet(z.cascode_n).spice("m4", "o1", "vcn", "a2", "vss"))
-        n.add(pfet(z.mirror_p).spice("m5", "b1", "d1", "vdd", "vdd"))
-        n.add(pfet(z.mirror_p).spice("m6", "b2", "d1", "vdd", "vdd"))
-        n.add(pfet(z.cascode_p).spice("m7", "d1", "vcp", "b1", "vdd"))
-        n.add(pfet(z.cascode_p).spice("m8", "o1", "vcp", "b2", "vdd"))
-        for k in range(z.tail_units):
-            n.add(nfet(z.unit).spice(f"m9_{k}", "tail", "ibias", "vss", "vss"))
-
-        # second stage and compensation
-        n.add(pfet(z.stage2).spice("m10", "out", "o1", "vdd", "vdd"))
-        for k in range(z.sink_units):
-            n.add(nfet(z.unit).spice(f"m11_{k}", "out", "ibias", "vss", "vss"))
+        for rows, body in ((self.plan.nrows, "vss"), (self.plan.prows, "vdd")):
+            for row in rows:
+                for f in row.fingers:
+                    if not f.drain == f.gate == f.source == body:
+                        n.add(row.device.spice(f.name, f.drain, f.gate, f.source, body))
         n.add(Resistor(0.69, z.nulling_l, self.kit).spice("rz", "o1", "nz", "vss"))
         n.add(MimCap(z.miller.w, z.miller.l, self.kit).spice("cc", "nz", "out"))
-
-        # bias
-        n.add(nfet(z.unit).spice("mb1", "ibias", "ibias", "vss", "vss"))
-        n.add(nfet(z.branch_sink).spice("mb2", "vcp", "ibias", "vss", "vss"))
-        self.stack(n, pfet(z.branch_p), "mb3", "vcp", "vcp", "vdd", "vdd", z.branch_segments)
-        self.stack(n, pfet(z.branch_p), "mb4", "vcn", "vcp", "vdd", "vdd", z.branch_segments)
-        n.add(nfet(z.branch_n).spice("mb5", "vcn", "vcn", "xc", "vss"))
-        n.add(nfet(z.branch_n).spice("mb6", "xc", "xc", "vss", "vss"))
         return n
 
+    # layout
+    def build(self, root) -> None:
+        Cell.build(self, root)
+
+    def layout(self, gds_path: str) -> TclScript:
+        return Cell.layout(self, gds_path)
+
+    def parts(self) -> list:
+        return [self]
+
+    @property
+    def plan(self) -> "Floorplan":
+        if not hasattr(self, "_plan"):
+            self._plan = Floorplan(self)
+        return self._plan
+
+    @property
+    def ring(self) -> GuardRing:
+        return self.plan.ring
+
+    def outline(self) -> Rect:
+        return self.plan.ring.outline()
+
+    def draw(self, s: TclScript) -> None:
+        self.plan.draw(s)
+
+
+class Floorplan:
+    """The op-amp's rows, its Miller capacitor and nulling resistor, and their wiring.
+
+    NMOS rows at the bottom and PMOS rows above them share one column of metal3 risers
+    at the right, so a net's risers in both groups are one wire. The capacitor sits left of
+    the matched NMOS rows, where no track runs under its bottom plate, and the resistor right
+    of the risers. The straps of out and nz run in metal4 over the rows' taps.
+    """
+
+    def __init__(self, amp: OpAmp):
+        self.amp = amp
+        z = amp.sizes
+        self.nrows = self._nmos_rows(z)
+        self.prows = self._pmos_rows(z)
+
+        # the long bias rows start at x = 0; the matched rows share one axis and end with them
+        long_end = max(self._end(row) for row in (self.nrows[0], *self.prows[3:]))
+        matched = self.nrows[1:] + self.prows[:3]
+        axis = long_end - max(len(row.fingers) * row.pitch for row in matched) / 2
+        for row in matched:
+            row.offset = round((axis - (len(row.fingers) - 1) * row.pitch / 2) / 0.005) * 0.005
+        self.axis = axis
+
+        # one riser column right of both groups
+        column = long_end + RISER_GAP
+        riser_x = {net: column + k * RISER_PITCH for k, net in enumerate(RISERS)}
+        self.n = FetRows(self.nrows, "vss", INTERNAL, riser_x=riser_x)
+        self.p = FetRows(self.prows, "vdd", INTERNAL, jumpers=("mb3_1", "mb4_1"), riser_x=riser_x)
+        self.riser_x = riser_x
+        n_out = self.n.outline()
+        self.p_dy = n_out.y1 - self.p.outline().y0 + GROUP_GAP
+
+        # the capacitor left of the matched NMOS rows, where no track runs
+        self.cap_w = z.miller.w
+        plate = bottom_plate(self.cap_w)
+        start = min(row.offset - row.pitch / 2 for row in self.nrows[1:])
+        self.cap_x = start - CAP_GAP - plate.x1
+        if self.cap_x + plate.x0 < self.n.x_left + CAP_GAP:
+            raise LayoutError("the Miller capacitor does not fit left of the matched NMOS rows")
+        self.cap_y = self.n.frames[1].tap[0] + ROW_BELOW_CAP - plate.y0
+        if self.cap_y + plate.y1 > self.n.frames[-1].top:
+            raise LayoutError("the Miller capacitor is taller than the NMOS rows beside it")
+
+        # straps in metal4 over the rows' taps: out from the strip, nz under the capacitor
+        strip = plate_strip(self.cap_w).moved(self.cap_x, self.cap_y)
+        taps = [sum(frame.tap) / 2 for frame in self.n.frames[1:]]
+        beside = [y for y in taps if strip.y0 + STRAP_W < y < strip.y1 - STRAP_W]
+        if not beside:
+            raise LayoutError("no row tap lies beside the capacitor's strip")
+        self.out_y = min(beside, key=lambda y: abs(y - self.cap_y))
+        self.nz_y = taps[0]
+        if strip.y0 - (self.nz_y + STRAP_W / 2) < M4_SPACE:
+            raise LayoutError("the nz strap runs too close under the capacitor's strip")
+
+        # the resistor right of the risers, its lower pad on the nz strap
+        self.res_l = z.nulling_l
+        self.res_x = riser_x[RISERS[-1]] + M3_W / 2 + RES_GAP + RES_IMPLANT_HALF
+        self.res_y = self.nz_y + self.res_l / 2 + (RES_PAD[0] + RES_PAD[1]) / 2
+
+        p_out = self.p.outline().moved(0.0, self.p_dy)
+        inner = Rect(min(n_out.x0, p_out.x0, self.cap_x + plate.x0),
+                     min(n_out.y0, self.res_y - self.res_l / 2 - RES_IMPLANT),
+                     max(n_out.x1, p_out.x1, self.res_x + RES_IMPLANT_HALF), p_out.y1)
+        self.ring = GuardRing(amp.name, inner, "vss", "vdd", amp.kit)
+
+    @staticmethod
+    def _end(row: Row) -> float:
+        return FetRows.finger_x(row, len(row.fingers) - 1) + row.pitch / 2
+
+    # rows
+    def _nmos_rows(self, z: OpAmpSizes) -> list[Row]:
+        amp = self.amp
+        count = iter(range(1000))
+
+        def dummy():
+            return Finger(f"dn{next(count)}", "vss", "vss", "vss")
+
+        def row(size, fingers, w=None, l=None):
+            device = Mosfet("n", w or size.w, l or size.l, "top", amp.kit)
+            return Row(device, [dummy()] + fingers + [dummy()])
+
+        unit_fingers = {"s": ("m11", "out"), "t": ("m9", "tail"), "b": ("mb1", "ibias")}
+        used = {"m11": 0, "m9": 0, "mb1": 0}
+        units = []
+        for pattern in UNIT_ROWS:
+            fingers = []
+            for letter in pattern:
+                if letter == "d":
+                    fingers.append(dummy())
+                    continue
+                name, drain = unit_fingers[letter]
+                fingers.append(Finger(name if name == "mb1" else f"{name}_{used[name]}", drain, "ibias", "vss"))
+                used[name] += 1
+            units.append(row(z.unit, fingers))
+        if used != {"m11": z.sink_units, "m9": z.tail_units, "mb1": 1}:
+            raise LayoutError(f"the unit rows hold {used}, not the sizes' units")
+
+        pair_w = self._finger_w("pair", z.pair.w, PAIR_FINGERS)
+        pair = {"a": ("m1", "a1", "inn"), "b": ("m2", "a2", "inp")}
+        placed = {"a": 0, "b": 0}
+
+        def pair_row(letters):
+            fingers = []
+            for letter in letters:
+                name, drain, gate = pair[letter]
+                fingers.append(Finger(f"{name}_{placed[letter]}", drain, gate, "tail"))
+                placed[letter] += 1
+            return row(z.pair, fingers, w=pair_w)
+
+        half = PAIR_FINGERS // 2
+        casc_w = self._finger_w("cascode_n", z.cascode_n.w, CASCODE_FINGERS)
+        cascodes = [Finger("m3_0", "d1", "vcn", "a1"), Finger("m4_0", "o1", "vcn", "a2"),
+                    Finger("m4_1", "o1", "vcn", "a2"), Finger("m3_1", "d1", "vcn", "a1")]
+        return [
+            row(z.branch_sink, [Finger("mb2", "vcp", "ibias", "vss")]),
+            *units,
+            row(z.branch_n, [Finger("mb5", "vcn", "vcn", "xc"), Finger("mb6", "xc", "xc", "vss")]),
+            row(z.cascode_n, cascodes, w=casc_w),
+            pair_row("ab" * half),
+            pair_row("ba" * half),
+        ]
+
+    def _pmos_rows(self, z: OpAmpSizes) -> list[Row]:
+        amp = self.amp
+        count = iter(range(1000))
+
+        def dummy():
+            return Finger(f"dp{next(count)}", "vdd", "vdd", "vdd")
+
+        def row(size, fingers, w=None):
+            device = Mosfet("p", w or size.w, size.l, "top", amp.kit)
+            return Row(device, [dummy()] + fingers + [dummy()])
+
+        stage2_w = self._finger_w("stage2", z.stage2.w, STAGE2_FINGERS)
+        casc_w = self._finger_w("cascode_p", z.cascode_p.w, CASCODE_FINGERS)
+        mirror_w = self._finger_w("mirror_p", z.mirror_p.w, MIRROR_FINGERS)
+        mirror = []
+        placed = {"m5": 0, "m6": 0}
+        for name in ["m5", "m6", "m6", "m5"] * (MIRROR_FINGERS // 2):
+            mirror.append(Finger(f"{name}_{placed[name]}", "b1" if name == "m5" else "b2", "d1", "vdd"))
+            placed[name] += 1
+        if z.branch_segments != 2:
+            raise LayoutError(f"the layout draws each cascode-bias PMOS as two devices, not {z.branch_segments}")
+        return [
+            row(z.stage2, [Finger(f"m10_{k}", "out", "o1", "vdd") for k in range(STAGE2_FINGERS)], w=stage2_w),
+            row(z.cascode_p, [Finger("m7_0", "d1", "vcp", "b1"), Finger("m8_0", "o1", "vcp", "b2"),
+                              Finger("m8_1", "o1", "vcp", "b2"), Finger("m7_1", "d1", "vcp", "b1")], w=casc_w),
+            row(z.mirror_p, mirror, w=mirror_w),
+            row(z.branch_p, [Finger("mb3_0", "mb3_1", "vcp", "vdd"), Finger("mb3_1", "vcp", "vcp", "mb3_1")]),
+            row(z.branch_p, [Finger("mb4_0", "mb4_1", "vcp", "vdd"), Finger("mb4_1", "vcn", "vcp", "mb4_1")]),
+        ]
+
+    @staticmethod
+    def _finger_w(name: str, w: float, fingers: int) -> float:
+        each = round(w / fingers, 3)
+        if abs(each * fingers - w) > 1e-9 or round(each / 0.005) * 0.005 != each:
+            raise LayoutError(f"{name}: {w} um does not split into {fingers} fingers on the grid")
+        return each
+
+    # drawing
+    def draw(self, s: TclScript) -> None:
+        s.comment("NMOS rows")
+        self.n.draw(s, "n")
+        s.comment("PMOS rows")
+        with s.shifted(0.0, self.p_dy):
+            self.p.draw(s, "p")
+
+        s.comment("risers of both groups joined")
+        for net, x in self.riser_x.items():
+            if net in self.n.risers and net in self.p.risers:
+                low = self.n.risers[net]
+                high = self.p.risers[net].moved(0.0, self.p_dy)
+                s.paint("m3", Rect(low.x0, low.y0, low.x1, high.y1))
+
+        self._passives(s)
+        self._rings(s)
+
+    def _riser_to(self, s: TclScript, net: str, y: float) -> None:
+        """Stretch a net's riser to y and land a metal4 strap on it there."""
+        x = self.riser_x[net]
+        rects = [self.n.risers[net]] if net in self.n.risers else []
+        rects += [self.p.risers[net].moved(0.0, self.p_dy)] if net in self.p.risers else []
+        low, high = min(r.y0 for r in rects), max(r.y1 for r in rects)
+        if y - M3_W / 2 < low:
+            s.paint("m3", Rect(x - M3_W / 2, y - M3_W / 2, x + M3_W / 2, low + M3_W))
+        if y + M3_W / 2 > high:
+            s.paint("m3", Rect(x - M3_W / 2, high - M3_W, x + M3_W / 2, y + M3_W / 2))
+        s.paint("via3", _square(x, y, VIA3))
+
+    def _stack(self, s: TclScript, x: float, y: float) -> None:
+        """Metal1 up to metal4 at one point."""
+        s.paint("via1", _square(x, y, VIA1))
+        s.paint("m2", _square(x, y, PATCH))
+        s.paint("via2", _square(x, y, VIA2))
+        s.paint("m3", _square(x, y, PATCH))
+        s.paint("via3", _square(x, y, VIA3))
+        s.paint("m4", _square(x, y, PATCH))
+
+    def _passives(self, s: TclScript) -> None:
+        z = self.amp.sizes
+        cap = MimCap(z.miller.w, z.miller.l, self.amp.kit)
+        res = Resistor(0.69, self.res_l, self.amp.kit)
+        cap.gencell(s, "miller")
+        res.gencell(s, "nulling")
+
+        s.comment("Miller capacitor and nulling resistor")
+        s.place("miller", "cc", self.cap_x, self.cap_y)
+        s.place("nulling", "rz", self.res_x, self.res_y)
+
+        s.comment("out: the bottom plate's strip to its riser")
+        strip = plate_strip(self.cap_w).moved(self.cap_x, self.cap_y)
+        x_out = self.riser_x["out"]
+        s.paint("m4", Rect(strip.x0, self.out_y - STRAP_W / 2, x_out + M3_W / 2, self.out_y + STRAP_W / 2))
+        self._riser_to(s, "out", self.out_y)
+
+        s.comment("nz: the top plate down past the strip and across to the resistor's lower pad")
+        plate = top_plate(self.cap_w).moved(self.cap_x, self.cap_y)
+        x_nz = plate.x1 - 1.0
+        pad_low = self.res_y - self.res_l / 2 - (RES_PAD[0] + RES_PAD[1]) / 2
+        s.paint("m4", Rect(x_nz - 0.5, self.nz_y - STRAP_W / 2, x_nz + 0.5, plate.y0 + 0.5))
+        s.paint("m4", Rect(x_nz - 0.5, self.nz_y - STRAP_W / 2, self.res_x + PATCH / 2, self.nz_y + STRAP_W / 2))
+        self._stack(s, self.res_x, pad_low)
+
+        s.comment("o1: the resistor's upper pad to its riser")
+        pad_high = self.res_y + self.res_l / 2 + (RES_PAD[0] + RES_PAD[1]) / 2
+        self._stack(s, self.res_x, pad_high)
+        x_o1 = self.riser_x["o1"]
+        s.paint("m4", Rect(x_o1 - M3_W / 2, pad_high - STRAP_W / 2, self.res_x + PATCH / 2, pad_high + STRAP_W / 2))
+        self._riser_to(s, "o1", pad_high)
+
+    def _rings(self, s: TclScript) -> None:
+        s.comment("guard rings")
+        self.ring.draw(s)
+
+        s.comment("n-well ring joined to the PMOS rows' vdd")
+        p = self.p
+        x_strap = p.x_left + 0.1 + 0.2
+        y = self.p_dy + (p.frames[0].tap[0] + p.frames[-1].tap[1]) / 2
+        x_ring = self.ring.well_outer.x0 + WELL_ENCLOSURE + TAP_W / 2
+        s.paint("m2", Rect(x_ring - PATCH / 2, y - PATCH / 2, x_strap + PATCH / 2, y + PATCH / 2))
+        s.paint("via1", _square(x_ring, y, VIA1))
+        s.paint("via1", _square(x_strap, y, VIA1))
+
+
+def _square(x: float, y: float, size: float) -> Rect:
+    return Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def opamp(kit: str = "sky130A") -> OpAmp:

@@ -87,25 +87,29 @@ def fet_centre(fets: list[Fet]) -> tuple[float, float]:
 
 
 def fet_offsets(fets: list[Fet]) -> list[DeviceCentroid]:
-    """Distance of each device's width-weighted centroid from that of all fingers of its kind and length.
+    """Distance of each device's width-weighted centroid from that of all fingers of its kind and size.
 
     A device is the fingers on one gate between the same two nets; dummies are left out.
-    Each gate length has its own centroid: the cascodes of a mirror are drawn at another
-    length in a row of their own, and match each other, not the bottom devices.
+    Each finger size has its own centroid: the cascodes of a mirror are drawn at another
+    length in a row of their own, and match each other, not the bottom devices. A device of
+    one finger has no centroid to place, so it counts in its size's centroid but is not judged:
+    a lone bias device passes, and a reference finger off the centre moves the others.
     """
     fingers = [f for f in fets if not f.dummy]
     if not fingers:
         raise CheckError("the layout holds no transistor but dummies")
-    lengths: dict[tuple[str, float], list[Fet]] = {}
+    sizes: dict[tuple[str, float, float], list[Fet]] = {}
     for fet in fingers:
-        lengths.setdefault((fet.kind, fet.l), []).append(fet)
+        sizes.setdefault((fet.kind, fet.w, fet.l), []).append(fet)
     found = []
-    for (kind, l), members in lengths.items():
+    for (kind, w, l), members in sizes.items():
         centre_x, centre_y = fet_centre(members)
         devices: dict[str, list[Fet]] = {}
         for fet in members:
             devices.setdefault(device_name(fet), []).append(fet)
         for name, own in devices.items():
+            if len(own) < 2:
+                continue
             x, y = fet_centre(own)
             found.append(DeviceCentroid(kind, name, len(own), round(sum(f.w for f in own), 4), l,
                                         math.hypot(x - centre_x, y - centre_y)))
@@ -114,12 +118,11 @@ def fet_offsets(fets: list[Fet]) -> list[DeviceCentroid]:
 
 def judge_fets(cell: str, found: list[DeviceCentroid], limit_um: float = LIMIT_UM) -> tuple[bool, list[str]]:
     if not found:
-        raise CheckError("the layout holds no transistor but dummies")
+        raise CheckError("the layout holds no device of more than one finger")
     lines = []
     for d in found:
-        count = f"{d.fingers} finger{'s' if d.fingers > 1 else ''}"
-        lines.append(f"centroid {cell} {d.name}: {count}, {d.w:g} um wide at l {d.l:g} um, "
-                     f"{d.offset_um:.3f} um from the centroid of the {d.kind}fet fingers of that length")
+        lines.append(f"centroid {cell} {d.name}: {d.fingers} fingers, {d.w:g} um wide at l {d.l:g} um, "
+                     f"{d.offset_um:.3f} um from the centroid of the {d.kind}fet fingers of that size")
     far = max(found, key=lambda d: d.offset_um)
     passed = far.offset_um <= limit_um
     verdict = "PASS" if passed else "FAIL"

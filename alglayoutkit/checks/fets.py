@@ -9,6 +9,8 @@ from . import CheckError
 from .units import read_ext, read_unit
 
 KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+# the kit's passives that a cell of transistor rows may also hold; the checks pass them over
+PASSIVES = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_xhigh_po_0p69")
 
 
 @dataclass(frozen=True)
@@ -37,7 +39,8 @@ class Fet:
 
 def read_fets(folder: Path, cell: str, role: str = "switch") -> tuple[list[Fet], set[str]]:
     """Transistors and ports of a cell extracted in folder; role names the cell in a fault."""
-    extraction = read_ext(folder / f"{cell}.ext", read_unit(folder / "unit.txt"))
+    skip = PASSIVES if role == "cell" else ()
+    extraction = read_ext(folder / f"{cell}.ext", read_unit(folder / "unit.txt"), skip)
     fets = []
     for device in extraction.devices:
         kind = KINDS.get(device.model)

@@ -146,7 +146,8 @@ def read_unit(path: Path) -> float:
     return round(value, 6)
 
 
-def read_ext(path: Path, unit_um: float) -> Extraction:
+def read_ext(path: Path, unit_um: float, skip: tuple[str, ...] = ()) -> Extraction:
+    """Ports and devices of an extraction; devices of the models in skip are passed over."""
     if not path.is_file():
         raise CheckError(f"{path} is missing")
     lines = path.read_text().splitlines()
@@ -171,6 +172,8 @@ def read_ext(path: Path, unit_um: float) -> Extraction:
                 raise CheckError(f"{where} names no port")
             ports.add(words[1])
         if words[0] == "device":
+            if len(words) > 2 and words[2] in skip:
+                continue
             devices.append(_device(words, where, unit_um))
     return Extraction(unit_um, ports, devices)
 

@@ -28,8 +28,20 @@ VDS_SLACK_V = 0.01
 COX_F_UM2 = 8.4e-15
 GATE_SHARE = 2 / 3
 
+# the extraction's metal4 over metal3 between a MIM's plates, from the op-amp's layout
+TOP_OVER_BOTTOM_FF_UM2 = 0.091
 # kit mismatch, continuous/models_global.spice and the delvto lines of models_fet.spice
 VT_MATCH_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856}
+
+
+def extracted_miller_ff(side: float) -> float:
+    """A square cap_mim_m3_1 as the extraction sees it: the device and its top plate over the bottom plate.
+
+    Magic counts the metal4 of the top plate over the metal3 of the bottom plate as wiring
+    capacitance between the two plates as well, at 0.091 fF per um2 of the top plate's metal4,
+    which is w - 0.39 um on a side.
+    """
+    return MimCap.plate_ff(side, side) + TOP_OVER_BOTTOM_FF_UM2 * (side - 0.39) ** 2
 
 
 def vt_sigma_mv(kind: str, w: float, l: float) -> float:
@@ -206,8 +218,8 @@ def size(targets: Targets = Targets(), choices: Choices = Choices(), corner: str
 
     # compensation
     miller = gm1 / (2 * math.pi * targets.ugf_hz * choices.ugf_margin)
-    side = round((math.sqrt(miller * 1e15 / MimCap.area_ff_um2) - MimCap.edge_grow_um) / SIDE_STEP_UM) * SIDE_STEP_UM
-    miller = MimCap.plate_ff(side, side) * 1e-15
+    side = min((SIDE_STEP_UM * k for k in range(4, 121)), key=lambda s: abs(extracted_miller_ff(s) * 1e-15 - miller))
+    miller = extracted_miller_ff(side) * 1e-15
     p2 = gm2 / (2 * math.pi * targets.load_f)
     nulling = 1 / gm2 + 1 / (2 * math.pi * choices.zero_over_p2 * p2 * miller)
     nulling_l = round(nulling_length(nulling) / WIDTH_STEP_UM) * WIDTH_STEP_UM
@@ -330,8 +342,13 @@ PHI3_DUTY = 0.05
 CURRENTS = ("opamp_ua", "bias_ua", "ibias_ua", "boost_ua")
 
 
-def supplies(runs: Path) -> dict[str, dict[str, float]]:
-    """The loop-gain bench's supply currents (uA) at each corner."""
+LOOP = ("dc_gain_db", "phase_margin_deg", "ugf_hz")
+# the loop gain on the extraction is reported at these corners beside the schematic's
+LOOP_CORNERS = ("tt_27", "ss_0", "ff_85")
+
+
+def read_figures(runs: Path, names: tuple[str, ...], what: str) -> dict[str, dict[str, float]]:
+    """Figures printed once each in every corner's run.log of a bench, mismatch samples left out."""
     found = {}
     for log in sorted(runs.glob("*/run.log")):
         corner = log.parent.name
@@ -339,20 +356,60 @@ def supplies(runs: Path) -> dict[str, dict[str, float]]:
             continue
         text = log.read_text()
         values = {}
-        for name in CURRENTS:
-            match = re.search(rf"^{name} = (\S+)$", text, re.M)
-            if not match:
-                raise SizingError(f"{log} prints no {name}")
+        for name in names:
+            printed = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+            if len(printed) != 1:
+                raise SizingError(f"{log} prints {name} {len(printed)} times, not once")
             try:
-                values[name] = float(match.group(1))
+                values[name] = float(printed[0])
             except ValueError:
-                raise SizingError(f"{log}: {name} {match.group(1)!r} is not a number") from None
-            if not math.isfinite(values[name]) or values[name] < 0:
-                raise SizingError(f"{log}: {name} {match.group(1)!r} is not a current drawn")
+                raise SizingError(f"{log}: {name} {printed[0]!r} is not a number") from None
+            if not math.isfinite(values[name]):
+                raise SizingError(f"{log}: {name} {printed[0]!r} is not a number")
         found[corner] = values
     if not found:
-        raise SizingError(f"{runs} holds no loop-gain run")
+        raise SizingError(f"{runs} holds no {what} run")
     return found
+
+
+def supplies(runs: Path) -> dict[str, dict[str, float]]:
+    """The loop-gain bench's supply currents (uA) at each corner."""
+    found = read_figures(runs, CURRENTS, "loop-gain")
+    for corner, values in found.items():
+        for name, value in values.items():
+            if value < 0:
+                raise SizingError(f"{runs / corner / 'run.log'}: {name} {value!r} is not a current drawn")
+    return found
+
+
+def loop_gain(runs: Path, corners: tuple[str, ...] = LOOP_CORNERS) -> dict[str, dict[str, float]]:
+    """DC gain, phase margin and unity-gain frequency at these corners."""
+    found = read_figures(runs, LOOP, "loop-gain")
+    missing = [c for c in corners if c not in found]
+    if missing:
+        raise SizingError(f"{runs} holds no run at {', '.join(missing)}")
+    return {c: found[c] for c in corners}
+
+
+def wiring_ff(netlist: Path, net: str) -> float:
+    """Wiring capacitance of a net in an extracted netlist: every C line with the net on one side."""
+    if not netlist.is_file():
+        raise SizingError(f"{netlist} is missing")
+    total, count = 0.0, 0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("C") or net not in words[1:3]:
+            continue
+        if len(words) < 4:
+            raise SizingError(f"{netlist}: {line!r} cannot be read")
+        try:
+            total += float(words[3])
+        except ValueError:
+            raise SizingError(f"{netlist}: {line!r} gives no capacitance") from None
+        count += 1
+    if not count:
+        raise SizingError(f"{netlist} gives {net} no wiring capacitance")
+    return total * 1e15
 
 
 def channel_ua(currents: dict[str, float]) -> tuple[float, float, float]:
@@ -371,7 +428,7 @@ def report(design: Design, targets: Targets, rows: dict[str, tuple[float, str]],
     z = design.sizes
     lines = [
         "<!-- generated by python -m alglayoutkit.sizing.opamp --report reports/opamp_sizing.md"
-        " --measured build/signoff/opamp/spec/values.csv --runs build/signoff/opamp/spec/loopgain -->",
+        " after signoff run signoff/opamp.toml and signoff sim signoff/opamp.toml loopgain --schematic -->",
         "# Op-amp sizing",
         "",
         "`alglayoutkit/sizing/opamp.py` sizes the op-amp of A1 and A2 from the gm/ID tables of "
@@ -390,7 +447,7 @@ def report(design: Design, targets: Targets, rows: dict[str, tuple[float, str]],
         f"| mb2 | cascode-bias sink, 1/{z.branch_share} of a unit | {z.branch_sink.w:g} / {z.branch_sink.l:g} |",
         f"| mb3, mb4 | PMOS cascode bias, {z.branch_segments} in series each | {z.branch_p.w:g} / {z.branch_p.l:g} each |",
         f"| mb5, mb6 | NMOS cascode bias | {z.branch_n.w:g} / {z.branch_n.l:g} |",
-        f"| cc | Miller capacitor, {design.miller_f * 1e12:.3f} pF | {z.miller.w:g} / {z.miller.l:g} |",
+        f"| cc | Miller capacitor, {design.miller_f * 1e12:.3f} pF as extracted | {z.miller.w:g} / {z.miller.l:g} |",
         f"| rz | nulling resistor, {design.nulling_ohm / 1e3:.1f} kohm | 0.69 / {z.nulling_l:g} |",
         "",
         "| figure | sizing at tt_27 | target |",
@@ -410,7 +467,8 @@ def report(design: Design, targets: Targets, rows: dict[str, tuple[float, str]],
     lines += ["", "Targets the sizing misses: " + ("; ".join(missed) if missed else "none") + ".", ""]
     lines += [
         f"The rows below are the extremes of `signoff run signoff/opamp.toml` at commit {commit}, "
-        "on the schematic, over the 11 corners or the 40 mismatch samples at tt_27.",
+        "over the 11 corners or the 40 mismatch samples at tt_27. The op-amp and the switch are extracted "
+        "there and the bias block is on its schematic, since it has no layout yet.",
         "",
         "| row | least | where | greatest | where | limit |",
         "|---|---|---|---|---|---|",
@@ -443,6 +501,26 @@ def report(design: Design, targets: Targets, rows: dict[str, tuple[float, str]],
     return "\n".join(lines) + "\n"
 
 
+def loop_section(extracted: dict[str, dict[str, float]], schematic: dict[str, dict[str, float]],
+                 wiring: dict[str, float]) -> list[str]:
+    lines = [
+        "",
+        "The loop gain of the extracted op-amp, with the bias block on its schematic, from the same run, "
+        "beside the op-amp's schematic from `signoff sim signoff/opamp.toml loopgain --schematic` on the same "
+        "commit. The extraction adds "
+        + ", ".join(f"{value:.1f} fF of wiring on `{net}`" for net, value in wiring.items()) + ".",
+        "",
+        "| corner | DC gain, schematic (dB) | extracted (dB) | phase margin, schematic (deg) | extracted (deg) "
+        "| unity-gain frequency, schematic (MHz) | extracted (MHz) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, ext in extracted.items():
+        sch = schematic[corner]
+        lines.append(f"| {corner} | {sch['dc_gain_db']:.1f} | {ext['dc_gain_db']:.1f} | {sch['phase_margin_deg']:.1f} "
+                     f"| {ext['phase_margin_deg']:.1f} | {sch['ugf_hz'] / 1e6:.2f} | {ext['ugf_hz'] / 1e6:.2f} |")
+    return lines
+
+
 def head_commit() -> str:
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0 or not re.fullmatch(r"[0-9a-f]{7,}", done.stdout.strip()):
@@ -455,11 +533,16 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--report", type=Path, help="write the sizing and the measured rows here")
     parser.add_argument("--measured", type=Path, default=Path("build/signoff/opamp/spec/values.csv"))
     parser.add_argument("--runs", type=Path, default=Path("build/signoff/opamp/spec/loopgain"))
+    parser.add_argument("--schematic-runs", type=Path,
+                        default=Path("build/signoff/opamp.sim.loopgain/spec/loopgain"))
+    parser.add_argument("--extracted", type=Path, default=Path("build/signoff/opamp/netlists/opamp.spice"))
     args = parser.parse_args(argv)
     try:
         design = size()
         if args.report:
             text = report(design, Targets(), measured(args.measured), head_commit(), supplies(args.runs))
+            wiring = {net: wiring_ff(args.extracted, net) for net in ("o1", "nz", "out")}
+            text += "\n".join(loop_section(loop_gain(args.runs), loop_gain(args.schematic_runs), wiring)) + "\n"
             args.report.parent.mkdir(parents=True, exist_ok=True)
             args.report.write_text(text)
     except (SizingError, GmIdError) as error:

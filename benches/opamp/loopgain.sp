@@ -21,7 +21,7 @@ rwire load fb 1
 
 .options klu
 * a start near the answer; some mismatch samples overflow rz's model in gmin stepping without it
-.nodeset v(out)=0.9 v(o1)=0.75
+.nodeset v(out)=0.9 v(o1)=0.75 v(xdut.nz)=0.75 v(xdut.d1)=0.75 v(xdut.vcn)=1.2 v(xdut.vcp)=0.35
 .control
 set noaskquit
 op

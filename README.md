@@ -13,7 +13,7 @@ The primitives of the first release are built, each signed off on its own.
 | `mirror_n`, `mirror_p` | one-to-one low-voltage cascode mirrors with dummies at both ends of every row | [doc/mirror.md](doc/mirror.md) |
 | `resarray` | 19 res_xhigh_po units of 500 kohm for the R-2R trim DAC, a dummy at each end | [doc/resarray.md](doc/resarray.md) |
 
-The op-amp of A1 and A2 (`alglayoutkit/blocks/opamp.py`) and the constant-gm bias block that feeds it (`alglayoutkit/blocks/bias.py`) have netlists and no layout yet. `alglayoutkit/sizing/opamp.py` sizes it from gm/ID tables of the kit's transistors (`alglayoutkit/sizing/gmid.py`), and `signoff/opamp.toml` holds its rows on the schematic over the 11 op-amp corners and 40 mismatch samples ([doc/opamp.md](doc/opamp.md), [reports/opamp_sizing.md](reports/opamp_sizing.md)).
+The op-amp of A1 and A2 (`alglayoutkit/blocks/opamp.py`) is laid out from the library's rows of fingers, with its Miller capacitor and nulling resistor inside its guard rings, and passes DRC, LVS and extraction in `signoff/opamp.toml`. The constant-gm bias block that feeds it (`alglayoutkit/blocks/bias.py`) has a netlist and no layout yet, so that configuration runs its rows on the extracted op-amp with the bias block's schematic, over the 11 op-amp corners and 40 mismatch samples, and stays open until the bias block is drawn. `alglayoutkit/sizing/opamp.py` sizes the op-amp from gm/ID tables of the kit's transistors (`alglayoutkit/sizing/gmid.py`) ([doc/opamp.md](doc/opamp.md), [reports/opamp_sizing.md](reports/opamp_sizing.md)).
 
 ## Fresh machine
 
@@ -34,7 +34,7 @@ A guard ring is signed off inside every cell it surrounds, where LVS sees its po
 
 | target | passes when |
 |---|---|
-| `make check-centroid` | each group's centroid lies within 0.05 um of the array's, and each transistor device's within 0.05 um of that of all fingers of its kind and gate length |
+| `make check-centroid` | each group's centroid lies within 0.05 um of the array's, and each transistor device of two fingers or more within 0.05 um of that of all fingers of its kind and size |
 | `make check-dummies` | an array has a full grid with a dummy ring on `vss`, a switch has a shorted dummy of half its width on both sides, gated by the inverse of the switch's gate, and every row of transistor fingers has a dummy tied to its body at each end, of the row's size |
 | `make check-rings` | each guard ring's tap, local interconnect and metal1 form closed loops with no gap wider than a 0.17 um contact, every side holds contacts, no other label shares its net, and every device lies inside it |
 
@@ -59,7 +59,7 @@ Every tool in the table but the Python packages is on the machine, so nothing st
 |---|---|
 | `alglayoutkit/` | `tcl.py` (Magic Tcl writer), `devices.py` (generator calls), `place.py` (rows of transistor fingers), `cell.py`, `netlist.py`, `cli.py` |
 | `alglayoutkit/primitives/` | one module a primitive |
-| `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp and the bias |
+| `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp with its layout, and the bias |
 | `alglayoutkit/sizing/` | gm/ID tables of the kit's transistors and their generator, and the op-amp's sizing |
 | `alglayoutkit/checks/` | our own layout checks: `units.py` (flat extraction of a built cell and its unit capacitors), `fets.py` (its transistors), `centroid.py`, `dummies.py`, `rings.py` |
 | `benches/primitives/`, `benches/opamp/` | ngspice decks of the primitive and op-amp rows |
