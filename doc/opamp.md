@@ -1,6 +1,6 @@
 # Op-amp and bias
 
-The op-amp serves as both A1 and A2. Its first stage is a telescopic cascode: a long NMOS input pair (m1, m2) under NMOS cascodes (m3, m4), loaded by a wide-swing cascoded PMOS mirror (m5 to m8). The first-stage output `o1` drives a PMOS common-source second stage (m10) with an NMOS sink (m11), and a MIM capacitor in series with a res_xhigh_po nulling resistor runs from `o1` to `out`. The input common mode is `vcm` = 0.9 V. `o1` sits one source-gate voltage of m10 below `vdd`, 0.74 V at tt_27, and is a port so that A1's first stage can be precharged to the bias block's replica level.
+The op-amp serves as both A1 and A2. Its first stage is a telescopic cascode: a long NMOS input pair (m1, m2) under NMOS cascodes (m3, m4), loaded by a wide-swing cascoded PMOS mirror (m5 to m8). The first-stage output `o1` drives a PMOS common-source second stage (m10) with an NMOS sink (m11), and a MIM capacitor in series with a res_xhigh_po nulling resistor runs from `o1` to `out`. The input common mode is `vcm` = 0.9 V. `o1` sits one source-gate voltage of m10 below `vdd`, 0.75 V at tt_27, and is a port so that A1's first stage can be precharged to the bias block's replica level.
 
 | port | meaning |
 |---|---|
@@ -10,7 +10,7 @@ The op-amp serves as both A1 and A2. Its first stage is a telescopic cascode: a 
 | `o1` | first-stage output |
 | `ibias` | bias current input, about 1 uA into the diode of the NMOS bias unit |
 
-The bias current enters `ibias`, the diode-connected NMOS unit mb1 (1 / 2 um). The tail (m9) is six repeats of that unit and the sink (m11) sixteen, so the stages run at 6 and 16 times the bias current. A unit eight times longer (mb2, 1 / 16 um) pulls an eighth of that current through a weak PMOS diode (mb3, two devices of 0.5 / 16 um in series), whose gate voltage `vcp` biases the PMOS cascodes and, through a PMOS copy (mb4, built the same way), feeds the same current into two stacked NMOS diodes (mb5, mb6, 1 / 0.5 um) that set the NMOS cascode gates `vcn`. Each of those devices has the current density it would have at the full current, so the levels do not depend on the eighth. The PMOS devices are stacks because the kit's pfet models stop at a length of 20 um. Stacking two diodes puts the input pair's drains near 0.5 V at tt_27, which leaves both the pair and the cascodes in saturation with `o1` anywhere from 0.65 to 0.87 V over the corners.
+The bias current enters `ibias`, the diode-connected NMOS unit mb1 (1 / 2 um). The tail (m9) is six repeats of that unit and the sink (m11) sixteen, so the stages run at 6 and 16 times the bias current. A unit eight times longer (mb2, 1 / 16 um) pulls an eighth of that current through a weak PMOS diode (mb3, two devices of 0.5 / 16 um in series), whose gate voltage `vcp` biases the PMOS cascodes and, through a PMOS copy (mb4, built the same way), feeds the same current into two stacked NMOS diodes (mb5, mb6, 1 / 0.5 um) that set the NMOS cascode gates `vcn`. Each of those devices has the current density it would have at the full current, so the levels do not depend on the eighth. The PMOS devices are stacks because the kit's pfet models stop at a length of 20 um. Stacking two diodes puts the input pair's drains near 0.5 V at tt_27, which leaves both the pair and the cascodes in saturation with `o1` anywhere from 0.66 to 0.89 V over the corners.
 
 ## Bias block
 
@@ -31,7 +31,7 @@ The start-up is a chain of five long PMOS devices (0.42 / 20 um each) with their
 
 `alglayoutkit/sizing/opamp.py` chooses each device's length and gm/ID and takes its width from the gm/ID tables of `alglayoutkit/sizing/tables/` at tt_27, rounded to 0.5 um (the pair to 2 um fingers). `reports/opamp_sizing.md` lists the sizes and figures, and `tests/test_opamp_sizing.py` holds the netlist's sizes to the sizing's output. The tables come from `python -m alglayoutkit.sizing.gmid --out alglayoutkit/sizing/tables`, which sweeps nfet_01v8 and pfet_01v8 at W = 4 um, L = 0.5 to 4 um and |VDS| of 0.15 to 0.9 V at tt_27, ss_0 and ff_85, and adds the drain-current noise at 10 Hz, 1 kHz and 100 kHz.
 
-- The input pair (16 / 2 um, gm/ID 20.7) and the PMOS mirror (32 / 2 um, gm/ID 16.05) are sized for offset and headroom. With the kit's threshold mismatch (3.356 mV um for the nfet with its size factor, 5.856 mV um for the pfet), the pair gives 0.84 mV of input offset sigma and the mirror, referred through gm5/gm1, 0.80 mV, so 1.16 mV in all, against the 1.5 mV of the Budgets section. The first sizing, with an 8 / 2 um pair and a 4 / 1 um mirror, read 3.23 mV over 40 samples, almost all of it from the mirror. A mirror of 8 / 4 um gave the same offset but a source-gate voltage 80 mV higher, which left the reference cascode m3 in triode at 1.62 V (PSRR 20.1 dB). The mirror of 16 / 4 um that followed still left m3 at 55 mV across against a vdsat of 65 mV at ss_0 and gave 41.8 dB of PSRR at ff_85 and 1.62 V. The pfet's threshold falls with its length, so at the same gate area the 32 / 2 um mirror stands 100 mV lower in source-gate voltage at ss_0 (1.12 against 1.22 V at 3 uA) and lifts `d1`, the drain of m3, by as much. Its offset costs 0.14 mV of sigma more.
+- The input pair (16 / 2 um, gm/ID 20.7) and the PMOS mirror (32 / 2 um, gm/ID 16.05) are sized for offset and headroom. With the kit's threshold mismatch (3.356 mV um for the nfet with its size factor, 5.856 mV um for the pfet), the pair gives 0.84 mV of input offset sigma and the mirror, referred through gm5/gm1, 0.80 mV, so 1.16 mV in all, against the 1.5 mV of the Budgets section. The first sizing, with an 8 / 2 um pair and a 4 / 1 um mirror, read 3.23 mV over 40 samples, almost all of it from the mirror. A mirror of 8 / 4 um gave the same offset but a source-gate voltage 80 mV higher, which left the reference cascode m3 in triode at 1.62 V (PSRR 20.1 dB). The mirror of 16 / 4 um that followed left m3 at 55 mV across against a vdsat of 65 mV at ss_0 and gave 41.8 dB of PSRR at ff_85 and 1.62 V. The pfet's threshold falls with its length, so at the same gate area the 32 / 2 um mirror stands 100 mV lower in source-gate voltage at ss_0 (1.12 against 1.22 V at 3 uA) and lifts `d1`, the drain of m3, by as much. Its offset costs 0.14 mV of sigma more.
 - The Miller capacitor (27 by 27 um, 1.47 pF) puts gm1/(2 pi Cc) at 1.5 times the 4.5 MHz target at tt_27.
 - The nulling resistor (17.3 kohm) places the zero at 1.2 times p2 = gm2/(2 pi 5 pF). A zero at 0.65 times p2 gave more phase margin (69.8 degrees at worst) but a doublet that left A1's reset a slow tail and 1.4 mV at ss_85.
 - The second stage misses the Budgets section's gm of 0.3 mS. pfet_01v8 at L = 0.5 um reaches gm/ID 13.7 at 16 uA and W = 20 um (0.22 mS), and gm/ID 18.75 would take a width near 2 mm, because the kit's pfet stays near gm/ID 17 over a wide span of VSG. The phase margin holds at every corner through the zero, and the miss stands in `signoff/pending` as `tests:opamp_gm2`.
@@ -40,32 +40,66 @@ The sizing evaluates the thesis's thermal-plus-flicker expression (section 3.2.1
 
 ## Results
 
-These are from `signoff run signoff/opamp.toml` on the schematic, since neither block has a layout yet, at the commit that `reports/opamp_sizing.md` names. The loop gain comes from `benches/opamp/loopgain.sp`: a unity-gain buffer at `vcm` into 5 pF, biased by the bias block, with a Tian probe at the output.
+These are from `signoff run signoff/opamp.toml` at the commit that `reports/opamp_sizing.md` names. The op-amp and the switch are extracted there, and the bias block, which has no layout yet, is on its schematic, so every row stands as its schematic item and in `signoff/pending`. The loop gain comes from `benches/opamp/loopgain.sp`: a unity-gain buffer at `vcm` into 5 pF, biased by the bias block, with a Tian probe at the output.
 
 | corner | DC gain (dB) | phase margin (deg) | unity-gain frequency (MHz) | `o1` (V) | replica (mV) | PSRR at 1 kHz (dB) | reset residual (mV) | start-up ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 114.9 | 69.1 | 5.90 | 0.739 | 14.1 | 76.5 | -0.035 | 1.0000 |
-| tt_0 | 112.9 | 68.9 | 5.81 | 0.699 | 13.7 | 76.4 | -0.033 | 1.0000 |
-| tt_85 | 111.6 | 69.5 | 6.00 | 0.825 | 14.9 | 76.6 | 0.055 | 1.0000 |
-| ss_0 | 110.6 | 74.1 | 4.81 | 0.692 | 14.2 | 74.2 | -0.527 | 1.0000 |
-| ss_85 | 114.3 | 74.9 | 5.02 | 0.819 | 15.6 | 74.5 | 0.643 | 1.0000 |
-| ff_0 | 113.5 | 63.3 | 7.14 | 0.704 | 13.3 | 78.7 | -0.002 | 1.0000 |
-| ff_85 | 107.1 | 63.5 | 7.22 | 0.828 | 14.1 | 78.8 | -0.001 | 1.0000 |
-| sf_0 | 111.2 | 68.8 | 5.83 | 0.650 | 14.6 | 76.4 | -0.044 | 1.0000 |
-| sf_85 | 98.8 | 69.2 | 5.56 | 0.775 | 15.8 | 75.9 | 0.086 | 1.0000 |
-| fs_0 | 113.8 | 69.0 | 5.77 | 0.748 | 12.8 | 76.2 | -0.020 | 1.0000 |
-| fs_85 | 115.9 | 69.9 | 6.03 | 0.874 | 14.0 | 76.6 | 0.058 | 1.0000 |
+| tt_27 | 115.6 | 66.0 | 5.72 | 0.754 | 14.5 | 76.3 | -0.043 | 1.0000 |
+| tt_0 | 114.3 | 65.9 | 5.63 | 0.714 | 14.1 | 76.2 | -0.059 | 1.0000 |
+| tt_85 | 111.7 | 66.4 | 5.81 | 0.840 | 15.3 | 76.4 | -0.018 | 1.0000 |
+| ss_0 | 112.7 | 70.8 | 4.67 | 0.707 | 14.4 | 74.0 | -0.738 | 1.0000 |
+| ss_85 | 114.2 | 71.6 | 4.88 | 0.834 | 16.0 | 74.4 | -0.471 | 1.0000 |
+| ff_0 | 115.0 | 60.4 | 6.92 | 0.720 | 13.7 | 78.5 | 0.007 | 1.0000 |
+| ff_85 | 107.5 | 60.6 | 6.98 | 0.844 | 14.5 | 78.5 | -0.006 | 1.0000 |
+| sf_0 | 112.4 | 65.8 | 5.66 | 0.663 | 14.9 | 76.3 | -0.045 | 1.0000 |
+| sf_85 | 98.8 | 66.4 | 5.40 | 0.788 | 16.1 | 75.8 | -0.015 | 1.0000 |
+| fs_0 | 115.5 | 65.9 | 5.60 | 0.766 | 13.2 | 76.0 | -0.058 | 1.0000 |
+| fs_85 | 116.2 | 66.8 | 5.84 | 0.892 | 14.6 | 76.4 | -0.016 | 1.0000 |
 
 | row | limit | worst |
 |---|---|---|
-| `dc_gain`, `dc_gain_mismatch` | at least 70 dB | 98.8 dB at sf_85, 114.1 dB over 40 samples |
-| `phase_margin`, `phase_margin_mismatch` | at least 55 degrees | 63.3 degrees at ff_0, 65.7 degrees over 40 samples |
-| `psrr` (stretch) | at least 50 dB | 74.2 dB at ss_0, and 74.2 dB at the crossings |
-| `reset_residual` (ours) | -1 to 1 mV | 0.643 mV at ss_85 |
+| `dc_gain`, `dc_gain_mismatch` | at least 70 dB | 98.8 dB at sf_85, 114.7 dB over 40 samples |
+| `phase_margin`, `phase_margin_mismatch` | at least 55 degrees | 60.4 degrees at ff_0, 60.9 degrees over 40 samples |
+| `psrr` (stretch) | at least 50 dB | 74.0 dB at ss_0, and 74.4 dB at the crossings |
+| `reset_residual` (ours) | -1 to 1 mV | -0.738 mV at ss_0 |
 | `bias_startup` (ours) | at least 0.95 | 1.0000 at every corner |
-| `replica_level` (ours) | 0 to 50 mV | 12.8 mV at fs_0 |
+| `replica_level` (ours) | 0 to 50 mV | 13.2 mV at fs_0 |
 
-The unity-gain frequency stays above the 4.5 MHz target at every corner, with the least (4.81 MHz) at ss_0. `make crossings` holds the same rows at the five crossing corners (`reports/crossings.md`). The planted fault `tests/faults/miller_fifth.patch` cuts the Miller capacitor to one fifth (12 by 12 um), and the `faults` check saw the phase margin fall to 6.8 to 17.3 degrees over the corners.
+The unity-gain frequency stays above the 4.5 MHz target at every corner, with the least (4.67 MHz) at ss_0. `make crossings` holds the same rows at the five crossing corners on the schematic (`reports/crossings.md`). The planted fault `tests/faults/miller_fifth.patch` cuts the Miller capacitor to one fifth (12 by 12 um) in the netlist and the layout, and the `faults` check saw the phase margin fall to 3.3 to 13.0 degrees over the corners.
+
+## Layout
+
+`Floorplan` in `alglayoutkit/blocks/opamp.py` draws the op-amp as one cell from the library's rows of single fingers (`alglayoutkit/place.py`). The NMOS rows lie at the bottom and the PMOS rows above them, each row on its own body tap. Every net leaves its row on a metal2 track to one column of metal3 risers at the right, which both groups share, so a net's risers in the two groups are one wire and the ports are labelled there.
+
+| row, bottom to top | fingers, each W / L (um) |
+|---|---|
+| NMOS 0 | mb2 (1 / 16) |
+| NMOS 1 to 3 | eight sink units, a dummy, eight more; three tail units, a dummy, mb1, a dummy, three tail units; eight and eight sink units again (1 / 2) |
+| NMOS 4 | mb5, mb6 (1 / 0.5) |
+| NMOS 5 | m3 m4 m4 m3 (2 / 0.5) |
+| NMOS 6, 7 | the pair in the centroid form, m1 m2 m1 m2 under m2 m1 m2 m1 (4 / 2) |
+| PMOS 0 | five fingers of m10 (4 / 0.5) |
+| PMOS 1 | m7 m8 m8 m7 (2 / 0.5) |
+| PMOS 2 | the mirror, m5 m6 m6 m5 m5 m6 m6 m5 (8 / 2) |
+| PMOS 3, 4 | mb3 and mb4, two devices of 0.5 / 16 in series each, joined in metal1 |
+
+Every row ends in a dummy of its own size at both ends. The unit rows hold the tail, the sink and mb1 so that each has its centroid at the middle of the three rows, and the two interior dummies of each row give all three rows eleven places. The matched rows (NMOS 1 to 7 and PMOS 0 to 2) share one vertical axis, so the pair and the mirror are symmetric about it, and they end with the long bias rows, so their tracks to the risers are short. The netlist is the drawn fingers without their dummies, so a simulation of the schematic sees the widths of the layout. This matters for the replica: a 20 / 0.5 um m10 drawn as five 4 um fingers stood about 15 mV away from the schematic's single device, because the kit's pfet conducts differently at 4 um, and the replica in the bias block is repeats of that finger for the same reason.
+
+The Miller capacitor (cap_mim_m3_1, 26.5 um square) sits left of the matched NMOS rows, where no track runs under its bottom plate, and the nulling resistor right of the risers. Metal4 straps join the bottom plate's strip to the `out` riser, the top plate to the resistor's lower pad (`nz`) and the upper pad to the `o1` riser, each over a row's tap. A first placement put the capacitor right of the matched rows, over their tracks. The extraction then gave 20 fF from `out` to `ibias`, which kicked the tail and sink currents when the output stepped, and the reset residual read -1.6 mV at ss_0. Here it is 6.8 fF, and -0.74 mV.
+
+The p-tap ring is on `vss` and the n-well ring on `vdd`. The n-well ring is joined to the PMOS rows' taps by metal2 across the p-tap ring, so the op-amp keeps its seven ports.
+
+`signoff run signoff/opamp.toml` finds no DRC violation in Magic or in KLayout's deck, reports 61 devices and 7 ports matched in LVS, and measures 6013.9 um2 against the plan's 4000 um2. The long bias devices set the width: the rows of mb3 and mb4 are 60 um long. `make checks` passes the op-amp. Every device of two fingers or more lies 0.000 um from the centroid of its finger size, the 13 rows hold 30 dummies, and both rings are closed.
+
+The extraction counts the top plate's metal4 over the bottom plate's metal3 once more, as 62 fF of wiring between `nz` and `out` (0.091 fF per um2 of the top plate), which `tests/test_opamp_layout.py` holds against the extracted netlist. The sizing therefore draws the capacitor for 1.482 pF as extracted, 26.5 um rather than 27 um, and the schematic carries 1.420 pF.
+
+| corner | DC gain, schematic (dB) | extracted (dB) | phase margin, schematic (deg) | extracted (deg) | unity-gain frequency, schematic (MHz) | extracted (MHz) |
+|---|---|---|---|---|---|---|
+| tt_27 | 115.7 | 115.6 | 67.6 | 66.0 | 5.98 | 5.72 |
+| ss_0 | 112.8 | 112.7 | 72.5 | 70.8 | 4.86 | 4.67 |
+| ff_85 | 107.5 | 107.5 | 62.0 | 60.6 | 7.32 | 6.98 |
+
+The extracted figures are those of the sign-off run, and the schematic's come from `signoff sim signoff/opamp.toml loopgain --schematic` on the same commit (`reports/opamp_sizing.md`). The extraction puts 25.3 fF of wiring on `o1` and 118.7 fF on `out`, of which 62 fF is the plate overlap above. The unity-gain frequency falls by about 4 % and the phase margin by 1.4 to 1.7 degrees.
 
 ## Headroom
 
@@ -73,28 +107,28 @@ The unity-gain frequency stays above the 4.5 MHz target at every corner, with th
 
 | corner | m1 | m2 | m3 | m4 | m5 | m6 | m7 | m8 |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 187 | 187 | 145 | 150 | 271 | 271 | 598 | 592 |
-| tt_0 | 232 | 232 | 88 | 93 | 253 | 253 | 673 | 668 |
-| tt_85 | 93 | 93 | 265 | 271 | 308 | 308 | 439 | 432 |
-| ss_0 | 264 | 264 | 64 | 65 | 244 | 244 | 692 | 692 |
-| ss_85 | 125 | 125 | 244 | 246 | 307 | 307 | 451 | 450 |
-| ff_0 | 200 | 200 | 109 | 118 | 264 | 264 | 650 | 641 |
-| ff_85 | 63 | 63 | 281 | 292 | 315 | 315 | 420 | 409 |
-| sf_0 | 161 | 161 | 97 | 92 | 248 | 248 | 717 | 722 |
-| sf_85 | 23 | 23 | 274 | 271 | 302 | 302 | 484 | 487 |
-| fs_0 | 301 | 301 | 80 | 95 | 258 | 258 | 629 | 614 |
-| fs_85 | 164 | 164 | 256 | 272 | 315 | 315 | 394 | 378 |
-| ff_85_lowvdd | 52 | 52 | 113 | 123 | 298 | 298 | 438 | 428 |
-| ss_27_fastpassives | 233 | 233 | 89 | 86 | 306 | 306 | 570 | 573 |
-| ff_27_slowpassives | 141 | 141 | 199 | 212 | 246 | 246 | 614 | 601 |
+| tt_27 | 186 | 186 | 156 | 171 | 287 | 287 | 575 | 560 |
+| tt_0 | 230 | 231 | 99 | 114 | 269 | 269 | 651 | 636 |
+| tt_85 | 92 | 92 | 276 | 293 | 324 | 324 | 416 | 400 |
+| ss_0 | 263 | 263 | 76 | 86 | 260 | 260 | 671 | 661 |
+| ss_85 | 124 | 124 | 256 | 267 | 322 | 322 | 429 | 418 |
+| ff_0 | 199 | 199 | 120 | 140 | 281 | 281 | 628 | 608 |
+| ff_85 | 61 | 61 | 293 | 315 | 332 | 331 | 397 | 375 |
+| sf_0 | 161 | 161 | 105 | 109 | 261 | 261 | 698 | 695 |
+| sf_85 | 23 | 23 | 282 | 288 | 315 | 315 | 465 | 460 |
+| fs_0 | 298 | 299 | 95 | 121 | 277 | 277 | 603 | 577 |
+| fs_85 | 161 | 161 | 271 | 298 | 333 | 333 | 367 | 340 |
+| ff_85_lowvdd | 51 | 51 | 124 | 145 | 315 | 314 | 415 | 394 |
+| ss_27_fastpassives | 231 | 231 | 101 | 107 | 321 | 321 | 548 | 542 |
+| ff_27_slowpassives | 139 | 140 | 210 | 234 | 262 | 262 | 592 | 568 |
 
-All figures are in mV, from `python -m alglayoutkit.sizing.headroom` on the runs of `signoff sim signoff/opamp.toml cascode_op --schematic` and the same for `signoff/opamp_crossings.toml`, made on the work tree of commit ca16676 before it was committed. The least is m3 at ss_0, 64 mV. Before the mirror went to 32 / 2 um, m3 read -10 mV at ss_0 and about 0 mV at tt_0, sf_0 and fs_0.
+All figures are in mV, from `python -m alglayoutkit.sizing.headroom` on the runs of `signoff sim signoff/opamp.toml cascode_op --schematic` and the same for `signoff/opamp_crossings.toml`, made at commit 217f3b5, on the netlist of drawn fingers. The least is m3 at ss_0, 76 mV. Before the mirror went to 32 / 2 um, m3 read -10 mV at ss_0 and about 0 mV at tt_0, sf_0 and fs_0. With the schematic's single devices of commit ca16676 the least was 64 mV, also m3 at ss_0.
 
-The stack from `d1` down to the tail node holds about 0.45 V at the corners at 1.8 V, and its split between the cascode and the pair moves with temperature. `vcn` comes from two stacked NMOS diodes and falls by about 130 mV from 0 to 85 C, while `d1` rises, so the cascodes are tightest cold and the input pair hot. The pair keeps only 23 mV over vdsat at sf_85 and 52 mV at ff_85_lowvdd. No row is missed there (the DC gain reads 98.8 dB at sf_85), and a lower `vcn` would take that margin from the pair, so `vcn` is left where it was.
+The stack from `d1` down to the tail node holds about 0.45 V at the corners at 1.8 V, and its split between the cascode and the pair moves with temperature. `vcn` comes from two stacked NMOS diodes and falls by about 130 mV from 0 to 85 C, while `d1` rises, so the cascodes are tightest cold and the input pair hot. The pair keeps only 23 mV over vdsat at sf_85 and 51 mV at ff_85_lowvdd. No row is missed there (the DC gain reads 98.8 dB at sf_85), and a lower `vcn` would take that margin from the pair, so `vcn` is left where it was.
 
 ## Reset, power-up and supply rejection
 
-`benches/opamp/reset.sp` runs A1 as the correlated double sampler holds it, with C2 from C1 and ideal capacitors of C1, Ct, C2 and C3. After a first reset and a transfer that takes the output to 1.4 V or 0.4 V, the reset starts at 2 us: our `tgate` closes across C2, C1's bottom plate returns to `vcm`, and for the 50 ns of phi3 two `tgate`s in parallel precharge `vcds` to `vcm` while one more holds `o1` at `vrep`. The residual is the output 250 ns after the reset starts against its value at 3.5 us, and `reset_residual_mv` is the larger of the two in magnitude. In an earlier run with a 15.6 kohm nulling resistor, one switch on `vcds` left 0.97 mV at ss_0, where its 6.9 kohm charges 2.7 pF too slowly for 50 ns, and two left 0.40 mV, so the channel will want the double switch there. Without the precharge (the switches' gates tied low) the falling output kept 3.5 mV at tt_27, against 0.01 mV with it, which `tests/test_bias.py` holds.
+`benches/opamp/reset.sp` runs A1 as the correlated double sampler holds it, with C2 from C1 and ideal capacitors of C1, Ct, C2 and C3. After a first reset and a transfer that takes the output to 1.4 V or 0.4 V, the reset starts at 2 us: our `tgate` closes across C2, C1's bottom plate returns to `vcm`, and for the 50 ns of phi3 two `tgate`s in parallel precharge `vcds` to `vcm` while one more holds `o1` at `vrep`. The residual is the output 250 ns after the reset starts against its value at 3.5 us, and `reset_residual_mv` is the larger of the two in magnitude. In an earlier run with a 15.6 kohm nulling resistor, one switch on `vcds` left 0.97 mV at ss_0, where its 6.9 kohm charges 2.7 pF too slowly for 50 ns, and two left 0.40 mV, so the channel will want the double switch there. Without the precharge (the switches' gates tied low) the falling output kept 2.9 mV at tt_27 on the schematic, against 0.005 mV with it, which `tests/test_bias.py` holds.
 
 `benches/opamp/powerup.sp` reads the bias current in three starts against its operating-point value. Twice `vdd` ramps from 0 V, in 1 us and in 1 ms, with every node at 0 V, and the current is read 20 us after the ramp. From 0 V the PMOS gates start low and the core starts by itself, so these two cannot show the start-up's need. In the third, `vdd` stands at its value and `.ic` holds the core in its zero-current state (`vp` at `vdd`, `vn` at 0 V) for the initial point, and the current is read 10 us after it is let go. `bias_startup_ratio` is the least of the three. The transients use Gear integration, because a current read at one time point rang by up to 6 % under the trapezoidal rule. Every ratio reads 1.0000 at every corner. With ms3 removed (`tests/faults/startup_removed.patch`) the third start reads 5.4e-6 to 8.0e-6 over the corners, and the fault is a `[[fault]]` of `signoff/opamp.toml` that the `bias_startup` row catches.
 
@@ -112,7 +146,7 @@ The stack from `d1` down to the tail node holds about 0.45 V at the corners at 1
 | clock inverters of 14 switches | 1.0 | 3.1 |
 | channel | 79.0 | 76.7 |
 
-The first column is from the sizing report of commit 0f44ba9 (the run at e51b6a7), and the second from the report regenerated from the run at ca16676. Four changes took 4.4 uA out of the op-amps and the bias block at ff_85, while the unity-gain frequency at ss_0 went from 4.57 to 4.81 MHz and the least phase margin from 58.9 to 63.3 degrees:
+The first column is from the sizing report of commit 0f44ba9 (the run at e51b6a7), and the second from the report regenerated from the run at 217f3b5, with the op-amp extracted. Four changes took 4.4 uA out of the op-amps and the bias block at ff_85. On the schematic of commit ca16676, before the layout, the unity-gain frequency at ss_0 went from 4.57 to 4.81 MHz with them and the least phase margin from 58.9 to 63.3 degrees:
 
 - the cascode-bias branches carry an eighth of the unit current instead of a quarter (0.7 uA for two op-amps);
 - the bias core runs at a quarter of the op-amps' current, with each output four repeats of the core's PMOS (2.2 uA);
@@ -125,9 +159,9 @@ The clock current was counted at 1 uA before it was measured. At ff_85 nearly ha
 
 | figure | sizing or hand figure | simulation | test |
 |---|---|---|---|
-| input noise at 10 Hz, 1 kHz, 100 kHz | 1699, 239, 48.6 nV/rtHz | 1655, 234, 47.9 nV/rtHz (`.noise`, tt_27) | within 25 % |
-| DC gain, each device at its drain voltage from `benches/opamp/opamp_op.sp` | 113.2 dB | 114.9 dB (loop gain, tt_27) | within 4 dB |
-| offset sigma | 1.16 mV | 1.42 mV over 40 samples | within 35 % |
-| reset with and without the precharge | | 0.01 and 3.5 mV, falling, tt_27 | the bare case over 2 mV and at least 20 times worse |
+| input noise at 10 Hz, 1 kHz, 100 kHz | 1699, 239, 48.6 nV/rtHz | 1654, 233, 47.9 nV/rtHz (`.noise`, tt_27) | within 25 % |
+| DC gain, each device at its drain voltage from `benches/opamp/opamp_op.sp` | 114.1 dB | 115.7 dB (loop gain, tt_27) | within 4 dB |
+| offset sigma | 1.16 mV | 1.16 mV over 40 samples | within 35 % |
+| reset with and without the precharge | | 0.005 and 2.9 mV, falling, tt_27 | the bare case over 2 mV and at least 20 times worse |
 
-The sizing's own DC gain (120.7 dB) takes every device at 0.6 V and reads 7 dB high, because the pair, the NMOS cascodes and the PMOS mirror sit at 0.2 to 0.3 V, where gm/gds is two to eight times lower. The hand figure of the test reads each device's drain voltage from the operating point instead, and leaves out the cascodes' body transconductance.
+The sizing's own DC gain (120.7 dB) takes every device at 0.6 V and reads 5 dB high, because the pair, the NMOS cascodes and the PMOS mirror sit at 0.2 to 0.3 V, where gm/gds is two to eight times lower. The hand figure of the test reads each device's drain voltage from the operating point instead, and leaves out the cascodes' body transconductance.
