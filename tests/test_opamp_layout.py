@@ -153,3 +153,23 @@ def test_extracted_loop_gain_holds_the_targets():
     assert runs["ss_0"]["ugf_hz"] == pytest.approx(printed["ss_0"]["ugf_hz"], rel=1e-3)
     assert runs["ss_0"]["ugf_hz"] >= 4.5e6
     assert runs["ss_0"]["phase_margin_deg"] >= 55
+
+
+def test_deleted_tail_dummy_fails_check_dummies(extraction, capsys):
+    from alglayoutkit.checks import dummies
+
+    # the case deletes the tail row's right-end dummy by name
+    assert opamp().plan.nrows[2].fingers[-1].name == "dn6"
+    case = extraction("opamp", "no_tail_dummy")
+    assert dummies.main(["--build", str(case), "--kind", "fets", "opamp"]) == 1
+    out = capsys.readouterr().out
+    assert "dummies opamp: row 2 (nfet at y 8.100 um): the right end at x " in out
+    assert out.splitlines()[-1] == "check-dummies: FAIL opamp, 1 fault"
+
+
+def test_deleted_pair_finger_fails_check_centroid(extraction, capsys):
+    from alglayoutkit.checks import centroid
+
+    case = extraction("opamp", "no_pair_finger")
+    assert centroid.main(["--build", str(case), "--kind", "fets", "opamp"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("check-centroid: FAIL opamp, worst nfet ")
