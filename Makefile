@@ -10,7 +10,6 @@ CELLS := $(shell $(PYTHON_BASE) -m alglayoutkit --list)
 ARRAYS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-arrays)
 SWITCHES := $(shell $(PYTHON_BASE) -m alglayoutkit --list-switches)
 FETS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-fets)
-BLOCKS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-blocks)
 RINGS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-rings)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alglayoutkit -name '*.py')
@@ -39,11 +38,7 @@ build/gds/%.gds: build/mag/%.tcl
 	cd build/mag && $(MAGIC) $*.tcl </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	test -s $@
 
-# blocks with a netlist alone
-$(BLOCKS:%=build/spice/%.spice): build/spice/%.spice: $(SOURCES) | install
-	$(PY) -m alglayoutkit --build build $*
-
-layouts: $(GDS) $(CELLS:%=build/spice/%.spice) $(BLOCKS:%=build/spice/%.spice)
+layouts: $(GDS) $(CELLS:%=build/spice/%.spice)
 
 # own checks on the built arrays, switches and transistor rows, from Magic's flat extraction (unit.txt is its last file)
 build/checks/%/unit.txt: build/gds/%.gds | install

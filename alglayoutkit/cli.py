@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks.bias import bias
+from .blocks.bias import Bias, bias
 from .blocks.opamp import OpAmp, opamp
 from .primitives.caparray import CapArray, caparray_cds, caparray_lp
 from .primitives.diffpair import DiffPair, diffpair_cc, diffpair_id
@@ -38,16 +38,11 @@ CELLS = {
     "mirror_p": mirror_p,
     "resarray": resarray,
     "opamp": opamp,
+    "bias": bias,
 }
 
 # built as an input of the ring check only: a ring alone holds no device for LVS to match
 CHECK_INPUTS = {"guardring"}
-
-# blocks with a netlist and no layout yet
-BLOCKS = {
-    "bias": bias,
-}
-
 
 def holding(kinds: type | tuple[type, ...]) -> list[str]:
     """Every cell that draws a primitive of these kinds, inside rings or a block included."""
@@ -74,7 +69,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--list-switches", action="store_true", help="print the switches' names")
     parser.add_argument("--list-rings", action="store_true", help="print each ringed cell with its rings' nets")
     parser.add_argument("--list-fets", action="store_true", help="print the cells of matched transistor rows")
-    parser.add_argument("--list-blocks", action="store_true", help="print the blocks that have a netlist alone")
     args = parser.parse_args(argv)
 
     if args.list:
@@ -89,16 +83,13 @@ def main(argv: list[str] | None = None) -> int:
     if args.list_switches:
         print(" ".join(holding(Tgate)))
         return 0
-    if args.list_blocks:
-        print(" ".join(BLOCKS))
-        return 0
     if args.list_fets:
-        print(" ".join(holding((DiffPair, Mirror, OpAmp))))
+        print(" ".join(holding((DiffPair, Mirror, OpAmp, Bias))))
         return 0
     if args.list_rings:
         print(" ".join(spec for spec in map(ring_spec, CELLS) if spec))
         return 0
-    makers = {**CELLS, **BLOCKS}
+    makers = CELLS
     names = args.cells or list(makers)
     unknown = [n for n in names if n not in makers]
     if unknown:

@@ -34,7 +34,11 @@ def test_core_is_a_beta_multiplier():
     assert d["mn1"][:3] == ["vn", "vn", "vss"] and d["mp2"][:3] == ["vp", "vp", "vdd"]
     wide = [name for name in d if name.startswith("mn2_")]
     assert len(wide) == BiasSizes().ratio and all(d[name][:3] == ["vp", "vn", "rs"] for name in wide)
-    assert d["rs"][:3] == ["rs", "vss", "vss"]
+    # the resistor's segments in series from rs to vss, and a dummy segment on each side
+    segments = [name for name in d if name.startswith("rs_")]
+    assert len(segments) == BiasSizes().resistor_segments
+    assert d["rs_0"][:2] == ["rs", "rs_1"] and d[segments[-1]][1:3] == ["vss", "vss"]
+    assert all(d[name][:3] == ["vss", "vss", "vss"] for name in ("rd_0", "rd_1"))
 
 
 def test_start_up_pulls_the_pmos_gates_down():
@@ -110,13 +114,13 @@ def test_start_up_removed_leaves_no_current(tmp_path):
 
 @pytest.fixture(scope="module")
 def reset_runs():
-    _, printed = signoff_sim(CONFIG, "reset", "--schematic", "--corner", "fs_0")
-    _, other = signoff_sim(CONFIG, "reset", "--schematic", "--corner", "ss_0")
+    _, printed = signoff_sim(CONFIG, "reset", "--corner", "tt_0")
+    _, other = signoff_sim(CONFIG, "reset", "--corner", "ss_85")
     return {**printed, **other}
 
 
 def test_reset_reports_the_larger_residual_in_either_order(reset_runs):
-    # at fs_0 the falling output leaves more, at ss_0 the rising one
+    # on the extraction the falling output leaves more at tt_0, the rising one at ss_85
     orders = set()
     for corner, figures in reset_runs.items():
         falling, rising = figures["residual_falling_mv"], figures["residual_rising_mv"]

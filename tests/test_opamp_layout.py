@@ -8,6 +8,8 @@ from alglayoutkit.checks.fets import PASSIVES
 from alglayoutkit.checks.units import read_ext, read_unit
 from alglayoutkit.sizing.opamp import (LOOP_CORNERS, SizingError, extracted_miller_ff, loop_gain, read_figures,
                                        wiring_ff)
+from block_lists import fingers as drawn_fingers
+from block_lists import netlist_fets, placed
 from conftest import ROOT, built, signoff_sim
 
 CONFIG = "signoff/opamp.toml"
@@ -15,25 +17,11 @@ LOOP_LOG = "dc_gain_db = 112.5\nugf_hz              =  4.591e+06\nphase_margin_d
 
 
 def fingers():
-    """Every drawn transistor of the floorplan as (name, kind, drain, gate, source, w, l), dummies apart."""
-    plan = opamp().plan
-    drawn, dummies = [], []
-    for rows, body in ((plan.nrows, "vss"), (plan.prows, "vdd")):
-        for row in rows:
-            for f in row.fingers:
-                entry = (f.name, row.device.kind, f.drain, f.gate, f.source, row.device.w, row.device.l)
-                (dummies if f.drain == f.gate == f.source == body else drawn).append(entry)
-    return drawn, dummies
+    return drawn_fingers(opamp().plan)
 
 
 def netlist_devices():
-    found = []
-    for line in opamp().netlist().text().splitlines():
-        if line.startswith("X") and "fet_01v8" in line:
-            words = line.split()
-            sizes = dict(word.split("=") for word in words[6:])
-            found.append((words[0][1:], words[5][14], words[1], words[2], words[3], float(sizes["w"]), float(sizes["l"])))
-    return found
+    return netlist_fets(opamp().netlist().text())
 
 
 def test_every_netlist_device_is_drawn_once():
@@ -47,9 +35,8 @@ def test_no_multiplier_and_one_capacitor_and_resistor():
     assert not re.search(r"\bm\s*=", text)
     assert [line.split()[0] for line in text.splitlines() if "cap_mim" in line or "res_xhigh" in line] == ["Xrz", "Xcc"]
     script = opamp().layout("../gds/opamp.gds").text()
-    placed = re.findall(r"^\s*identify (\S+)$", script, re.M)
     drawn, dummies = fingers()
-    assert sorted(placed) == sorted([name for name, *_ in drawn + dummies] + ["cc", "rz"])
+    assert sorted(placed(script)) == sorted([name for name, *_ in drawn + dummies] + ["cc", "rz"])
 
 
 def test_drawn_widths_add_up_to_the_sizes():

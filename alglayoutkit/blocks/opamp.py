@@ -7,10 +7,12 @@ from dataclasses import dataclass
 from ..cell import Cell
 from ..devices import MimCap, Mosfet, Resistor, positive
 from ..netlist import Netlist
-from ..place import M3_W, RISER_GAP, RISER_PITCH, FetRows, Finger, Row
-from ..primitives.guardring import TAP_W, WELL_ENCLOSURE, GuardRing
+from ..place import M3_W, RISER_GAP, Finger, Row
+from ..primitives.guardring import GuardRing
 from ..tcl import LayoutError, Rect, TclScript
 from .block import Block, whole
+from .floorplan import (M4_SPACE, PATCH, RES_GAP, RES_PAD, RES_IMPLANT, RES_IMPLANT_HALF, STRAP_W, Groups, dummies, pad_y,
+                        row_end, share_axis)
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "o1", "ibias"]
 # the kit's pfet models end at l = 20 um, so a longer branch PMOS is a stack of 16 um devices
@@ -83,20 +85,9 @@ UNIT_ROWS = ("ssssdssss", "tttdbdttt", "ssssdssss")
 RISERS = ("out", "tail", "a1", "a2", "xc", "vcn", "inp", "inn", "vcp", "ibias", "b1", "b2", "d1", "o1")
 INTERNAL = ("tail", "a1", "a2", "xc", "vcn", "vcp", "b1", "b2", "d1")
 
-# floorplan (um)
-GROUP_GAP = 1.5
+# the capacitor's bottom plate beside the matched NMOS rows, this far above the first unit row's tap
 CAP_GAP = 1.5
-PLATE_SPACE = 1.2
-RES_GAP = 1.5
-RING_SPACE = 0.6
-VIA1 = 0.26
-VIA2 = 0.28
-VIA3 = 0.32
-PATCH = 0.6
-STRAP_W = 0.6
-# the capacitor's bottom plate this far above the first unit row's tap
 ROW_BELOW_CAP = 1.0
-M4_SPACE = 0.3
 
 # cap_mim_m3_1 about its centre, for a plate of side w: metal3 bottom plate, metal4 top plate,
 # and the metal4 strip on the bottom plate along the right side
@@ -113,13 +104,6 @@ def plate_strip(w: float) -> Rect:
     half = (w + 1.86) / 2
     return Rect(half - 0.5, -(w + 0.4) / 2 + 0.06, half - 0.02, (w + 0.4) / 2 - 0.06)
 
-
-# res_xhigh_po about the body's centre: metal1 pads from -0.055 to 2.05 um past each end,
-# and its implant 2.28 um past each end
-RES_PAD = (-0.055, 2.05)
-RES_PAD_HALF = 0.295
-RES_IMPLANT = 2.28
-RES_IMPLANT_HALF = 0.635
 
 
 @dataclass
@@ -178,7 +162,7 @@ class OpAmp(Block):
         self.plan.draw(s)
 
 
-class Floorplan:
+class Floorplan(Groups):
     """The op-amp's rows, its Miller capacitor and nulling resistor, and their wiring.
 
     NMOS rows at the bottom and PMOS rows above them share one column of metal3 risers
@@ -194,21 +178,10 @@ class Floorplan:
         self.prows = self._pmos_rows(z)
 
         # the long bias rows start at x = 0; the matched rows share one axis and end with them
-        long_end = max(self._end(row) for row in (self.nrows[0], *self.prows[3:]))
-        matched = self.nrows[1:] + self.prows[:3]
-        axis = long_end - max(len(row.fingers) * row.pitch for row in matched) / 2
-        for row in matched:
-            row.offset = round((axis - (len(row.fingers) - 1) * row.pitch / 2) / 0.005) * 0.005
-        self.axis = axis
-
-        # one riser column right of both groups
-        column = long_end + RISER_GAP
-        riser_x = {net: column + k * RISER_PITCH for k, net in enumerate(RISERS)}
-        self.n = FetRows(self.nrows, "vss", INTERNAL, riser_x=riser_x)
-        self.p = FetRows(self.prows, "vdd", INTERNAL, jumpers=("mb3_1", "mb4_1"), riser_x=riser_x)
-        self.riser_x = riser_x
-        n_out = self.n.outline()
-        self.p_dy = n_out.y1 - self.p.outline().y0 + GROUP_GAP
+        long_end = max(row_end(row) for row in (self.nrows[0], *self.prows[3:]))
+        self.axis = share_axis(self.nrows[1:] + self.prows[:3], long_end)
+        self.place(self.nrows, self.prows, RISERS, INTERNAL, p_jumpers=("mb3_1", "mb4_1"),
+                   column=long_end + RISER_GAP)
 
         # the capacitor left of the matched NMOS rows, where no track runs
         self.cap_w = z.miller.w
@@ -234,26 +207,18 @@ class Floorplan:
 
         # the resistor right of the risers, its lower pad on the nz strap
         self.res_l = z.nulling_l
-        self.res_x = riser_x[RISERS[-1]] + M3_W / 2 + RES_GAP + RES_IMPLANT_HALF
+        self.res_x = self.column_end + RES_GAP + RES_IMPLANT_HALF
         self.res_y = self.nz_y + self.res_l / 2 + (RES_PAD[0] + RES_PAD[1]) / 2
 
-        p_out = self.p.outline().moved(0.0, self.p_dy)
-        inner = Rect(min(n_out.x0, p_out.x0, self.cap_x + plate.x0),
-                     min(n_out.y0, self.res_y - self.res_l / 2 - RES_IMPLANT),
-                     max(n_out.x1, p_out.x1, self.res_x + RES_IMPLANT_HALF), p_out.y1)
-        self.ring = GuardRing(amp.name, inner, "vss", "vdd", amp.kit)
-
-    @staticmethod
-    def _end(row: Row) -> float:
-        return FetRows.finger_x(row, len(row.fingers) - 1) + row.pitch / 2
+        rows = self.rows_outline()
+        inner = Rect(min(rows.x0, self.cap_x + plate.x0), min(rows.y0, self.res_y - self.res_l / 2 - RES_IMPLANT),
+                     max(rows.x1, self.res_x + RES_IMPLANT_HALF), rows.y1)
+        self.rings(amp.name, inner, amp.kit)
 
     # rows
     def _nmos_rows(self, z: OpAmpSizes) -> list[Row]:
         amp = self.amp
-        count = iter(range(1000))
-
-        def dummy():
-            return Finger(f"dn{next(count)}", "vss", "vss", "vss")
+        dummy = dummies("dn", "vss")
 
         def row(size, fingers, w=None, l=None):
             device = Mosfet("n", w or size.w, l or size.l, "top", amp.kit)
@@ -302,10 +267,7 @@ class Floorplan:
 
     def _pmos_rows(self, z: OpAmpSizes) -> list[Row]:
         amp = self.amp
-        count = iter(range(1000))
-
-        def dummy():
-            return Finger(f"dp{next(count)}", "vdd", "vdd", "vdd")
+        dummy = dummies("dp", "vdd")
 
         def row(size, fingers, w=None):
             device = Mosfet("p", w or size.w, size.l, "top", amp.kit)
@@ -339,42 +301,9 @@ class Floorplan:
 
     # drawing
     def draw(self, s: TclScript) -> None:
-        s.comment("NMOS rows")
-        self.n.draw(s, "n")
-        s.comment("PMOS rows")
-        with s.shifted(0.0, self.p_dy):
-            self.p.draw(s, "p")
-
-        s.comment("risers of both groups joined")
-        for net, x in self.riser_x.items():
-            if net in self.n.risers and net in self.p.risers:
-                low = self.n.risers[net]
-                high = self.p.risers[net].moved(0.0, self.p_dy)
-                s.paint("m3", Rect(low.x0, low.y0, low.x1, high.y1))
-
+        self.draw_groups(s)
         self._passives(s)
-        self._rings(s)
-
-    def _riser_to(self, s: TclScript, net: str, y: float) -> None:
-        """Stretch a net's riser to y and land a metal4 strap on it there."""
-        x = self.riser_x[net]
-        rects = [self.n.risers[net]] if net in self.n.risers else []
-        rects += [self.p.risers[net].moved(0.0, self.p_dy)] if net in self.p.risers else []
-        low, high = min(r.y0 for r in rects), max(r.y1 for r in rects)
-        if y - M3_W / 2 < low:
-            s.paint("m3", Rect(x - M3_W / 2, y - M3_W / 2, x + M3_W / 2, low + M3_W))
-        if y + M3_W / 2 > high:
-            s.paint("m3", Rect(x - M3_W / 2, high - M3_W, x + M3_W / 2, y + M3_W / 2))
-        s.paint("via3", _square(x, y, VIA3))
-
-    def _stack(self, s: TclScript, x: float, y: float) -> None:
-        """Metal1 up to metal4 at one point."""
-        s.paint("via1", _square(x, y, VIA1))
-        s.paint("m2", _square(x, y, PATCH))
-        s.paint("via2", _square(x, y, VIA2))
-        s.paint("m3", _square(x, y, PATCH))
-        s.paint("via3", _square(x, y, VIA3))
-        s.paint("m4", _square(x, y, PATCH))
+        self.draw_rings(s)
 
     def _passives(self, s: TclScript) -> None:
         z = self.amp.sizes
@@ -391,39 +320,17 @@ class Floorplan:
         strip = plate_strip(self.cap_w).moved(self.cap_x, self.cap_y)
         x_out = self.riser_x["out"]
         s.paint("m4", Rect(strip.x0, self.out_y - STRAP_W / 2, x_out + M3_W / 2, self.out_y + STRAP_W / 2))
-        self._riser_to(s, "out", self.out_y)
+        self.riser_to(s, "out", self.out_y)
 
         s.comment("nz: the top plate down past the strip and across to the resistor's lower pad")
         plate = top_plate(self.cap_w).moved(self.cap_x, self.cap_y)
         x_nz = plate.x1 - 1.0
-        pad_low = self.res_y - self.res_l / 2 - (RES_PAD[0] + RES_PAD[1]) / 2
         s.paint("m4", Rect(x_nz - 0.5, self.nz_y - STRAP_W / 2, x_nz + 0.5, plate.y0 + 0.5))
         s.paint("m4", Rect(x_nz - 0.5, self.nz_y - STRAP_W / 2, self.res_x + PATCH / 2, self.nz_y + STRAP_W / 2))
-        self._stack(s, self.res_x, pad_low)
+        self.stack(s, self.res_x, pad_y(self.res_y, self.res_l, "bottom"))
 
         s.comment("o1: the resistor's upper pad to its riser")
-        pad_high = self.res_y + self.res_l / 2 + (RES_PAD[0] + RES_PAD[1]) / 2
-        self._stack(s, self.res_x, pad_high)
-        x_o1 = self.riser_x["o1"]
-        s.paint("m4", Rect(x_o1 - M3_W / 2, pad_high - STRAP_W / 2, self.res_x + PATCH / 2, pad_high + STRAP_W / 2))
-        self._riser_to(s, "o1", pad_high)
-
-    def _rings(self, s: TclScript) -> None:
-        s.comment("guard rings")
-        self.ring.draw(s)
-
-        s.comment("n-well ring joined to the PMOS rows' vdd")
-        p = self.p
-        x_strap = p.x_left + 0.1 + 0.2
-        y = self.p_dy + (p.frames[0].tap[0] + p.frames[-1].tap[1]) / 2
-        x_ring = self.ring.well_outer.x0 + WELL_ENCLOSURE + TAP_W / 2
-        s.paint("m2", Rect(x_ring - PATCH / 2, y - PATCH / 2, x_strap + PATCH / 2, y + PATCH / 2))
-        s.paint("via1", _square(x_ring, y, VIA1))
-        s.paint("via1", _square(x_strap, y, VIA1))
-
-
-def _square(x: float, y: float, size: float) -> Rect:
-    return Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        self.pad_to_riser(s, self.res_x, pad_y(self.res_y, self.res_l, "top"), "o1")
 
 
 def opamp(kit: str = "sky130A") -> OpAmp:

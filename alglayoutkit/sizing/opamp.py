@@ -467,8 +467,8 @@ def report(design: Design, targets: Targets, rows: dict[str, tuple[float, str]],
     lines += ["", "Targets the sizing misses: " + ("; ".join(missed) if missed else "none") + ".", ""]
     lines += [
         f"The rows below are the extremes of `signoff run signoff/opamp.toml` at commit {commit}, "
-        "over the 11 corners or the 40 mismatch samples at tt_27. The op-amp and the switch are extracted "
-        "there and the bias block is on its schematic, since it has no layout yet.",
+        "over the 11 corners or the 40 mismatch samples at tt_27, with the op-amp, the bias block and the "
+        "switch extracted.",
         "",
         "| row | least | where | greatest | where | limit |",
         "|---|---|---|---|---|---|",
@@ -505,9 +505,8 @@ def loop_section(extracted: dict[str, dict[str, float]], schematic: dict[str, di
                  wiring: dict[str, float]) -> list[str]:
     lines = [
         "",
-        "The loop gain of the extracted op-amp, with the bias block on its schematic, from the same run, "
-        "beside the op-amp's schematic from `signoff sim signoff/opamp.toml loopgain --schematic` on the same "
-        "commit. The extraction adds "
+        "The loop gain on the extraction, from the same run, beside the schematic's from "
+        "`signoff sim signoff/opamp.toml loopgain --schematic` on the same commit. The extraction adds "
         + ", ".join(f"{value:.1f} fF of wiring on `{net}`" for net, value in wiring.items()) + ".",
         "",
         "| corner | DC gain, schematic (dB) | extracted (dB) | phase margin, schematic (deg) | extracted (deg) "
