@@ -29,12 +29,12 @@ Findings of the first review
      - A1's reset was in no budget. At 16 uA it leaves 14 mV of a 0.5 V step, so gain error and linearity both fail.
      - serious
      - Reset from the rise of phi3 to the fall of phi1e (about 250 ns), at least 5 V/us, residual under 0.2 % of the step.
-     - Partly. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` (at most 1 mV) at the 11 op-amp corners with the op-amp and the switch extracted, with ``vcds`` and ``o1`` precharged in phi3: at worst -0.74 mV at ss_0 (``doc/opamp.md``). The sweep bench is not built (``channel:*``), and the bias block has no layout (``opamp:spec:reset_residual``).
+     - Partly. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` (at most 1 mV) at the 11 op-amp corners on the extracted op-amp, bias block and switch, with ``vcds`` and ``o1`` precharged in phi3: at worst -0.63 mV at ss_85, and -0.76 mV at ff_27_slowpassives in the crossings (``doc/opamp.md``, ``reports/crossings.md``). The sweep bench is not built (``channel:*``).
    * - 4
      - A2 with a feedback factor of 1/3 does not settle to 0.05 % in the transfer phase.
      - serious
      - Cr across C4 in the transfer raises the feedback factor to about 0.6, both op-amps at 4.5 MHz or more.
-     - Partly. The loop-gain rows hold at the 11 op-amp corners on the extracted op-amp with the bias block's schematic, with a unity-gain frequency of 4.67 MHz at least (ss_0) and a phase margin of 60.4 degrees at least (ff_0), in ``signoff/opamp.toml`` (``doc/opamp.md``). The sweep is not built (``channel:*``), and the bias block has no layout (``opamp:spec:*``).
+     - Partly. The loop-gain rows hold at the 11 op-amp corners on the extraction, with a unity-gain frequency of 4.67 MHz at least (ss_0) and a phase margin of 60.4 degrees at least (ff_0), and ``signoff run signoff/opamp.toml`` ends on SIGNOFF PASS (``doc/opamp.md``). The sweep is not built (``channel:*``).
    * - 5
      - With C3 reset to vcm, A1's offset and flicker noise reach the output at gain one.
      - moderate
@@ -96,7 +96,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - The 6 uA tail on 1.5 pF slews at 4 V/us, and the 16 uA sink on 4.2 pF at 3.8 V/us, against the 5 V/us that A1's reset needs. At ss_0 about 10 mV remain, twice in the output.
      - the slew figures hold on the budget's numbers; the residual at ss_0 needs the op-amp
      - A1's reset is budgeted at ss_0, with both slew limits at 5 V/us or more within the 80 uA supply.
-     - The op-amp's 6 uA tail on its 1.47 pF Miller capacitor slews at 4 V/us, as the case says, so A1's reset does not rely on slewing: ``vcds`` and ``o1`` are precharged in phi3. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` at the 11 op-amp corners, at worst -0.74 mV at ss_0 and -0.47 mV at ss_85 with the op-amp and the switch extracted (``doc/opamp.md``).
+     - The op-amp's 6 uA tail on its 1.47 pF Miller capacitor slews at 4 V/us, as the case says, so A1's reset does not rely on slewing: ``vcds`` and ``o1`` are precharged in phi3. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` at the 11 op-amp corners, at worst -0.50 mV at ss_0 and -0.63 mV at ss_85 on the extraction (``doc/opamp.md``).
    * - 3
      - From a 1.4 V output the low-pass stage still carries 1.95 mV after the MSB's 8 cycles, so the MSB is cleared and the search ends at code 31, -2.66 mV.
      - holds in the model
@@ -151,7 +151,7 @@ After the op-amp and the bias block landed as schematics, the remaining plan was
      - The power-up bench passes with the start-up device removed, because from 0 V the PMOS gates start low and the core starts alone.
      - serious
      - A start from the zero-current state in the power-up bench, and the removed start-up as a planted fault of the op-amp configuration.
-     - ``benches/opamp/powerup.sp`` has a third start, with ``vdd`` standing and ``.ic`` holding the core's gates at the zero-current state, and ``bias_startup_ratio`` is the least of the three. Every start reads 1.0000 at every corner, and with ms3 removed the third reads under 1e-5. ``tests/faults/startup_removed.patch`` is a ``[[fault]]`` of ``signoff/opamp.toml`` that ``spec:bias_startup`` catches.
+     - ``benches/opamp/powerup.sp`` has a third start, with ``vdd`` standing and ``.ic`` holding the core's gates at the zero-current state, and ``bias_startup_ratio`` is the least of the three. Every start reads 1.0000 at every corner, and with ms3 removed the third reads under 1e-5. ``tests/faults/startup_removed.patch`` leaves ms3 out of the bias block's layout and netlist, and it is a ``[[fault]]`` of ``signoff/opamp.toml`` that ``spec:bias_startup`` catches on the extraction.
    * - 6
      - A guard ring alone holds no device, so signoff's LVS refuses it and the primitives configuration could never end on SIGNOFF PASS.
      - moderate

@@ -4,14 +4,13 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..cell import Cell
 from ..devices import Mosfet, Resistor
 from ..netlist import Netlist
 from ..place import Finger, Row
 from ..tcl import LayoutError, Rect, TclScript
 from .block import Block, whole
-from .floorplan import (RES_GAP, RES_IMPLANT, RES_IMPLANT_HALF, RES_PITCH, Groups, dummies, pad_rect, pad_y, row_end,
-                        share_axis)
+from .floorplan import (RES_GAP, RES_IMPLANT, RES_IMPLANT_HALF, RES_PITCH, Drawn, Groups, dummies, pad_rect, pad_y,
+                        row_end, share_axis)
 from .opamp import Size
 
 PORTS = ["vdd", "vss", "ib_a", "ib_b", "vrep", "phi3"]
@@ -65,7 +64,7 @@ class BiasSizes:
 
 
 @dataclass
-class Bias(Block, Cell):
+class Bias(Drawn, Block):
     """A beta multiplier of about a quarter of the op-amps' current a branch, its copies, the
     replica level and a start-up.
 
@@ -90,37 +89,10 @@ class Bias(Block, Cell):
         """The drawn fingers without their dummies, and the resistor's segments with theirs."""
         plan = self.plan
         n = Netlist(self.name, self.ports)
-        for rows, body in ((plan.nrows, "vss"), (plan.prows, "vdd")):
-            for row in rows:
-                for f in row.fingers:
-                    if not f.drain == f.gate == f.source == body:
-                        n.add(row.device.spice(f.name, f.drain, f.gate, f.source, body))
+        plan.add_fingers(n)
         for name, first, second in plan.segments():
             n.add(plan.resistor.spice(name, first, second, "vss"))
         return n
-
-    # layout
-    def build(self, root) -> None:
-        Cell.build(self, root)
-
-    def parts(self) -> list:
-        return [self]
-
-    @property
-    def plan(self) -> "BiasFloorplan":
-        if not hasattr(self, "_plan"):
-            self._plan = BiasFloorplan(self)
-        return self._plan
-
-    @property
-    def ring(self):
-        return self.plan.ring
-
-    def outline(self) -> Rect:
-        return self.plan.ring.outline()
-
-    def draw(self, s: TclScript) -> None:
-        self.plan.draw(s)
 
 
 class BiasFloorplan(Groups):
@@ -248,6 +220,9 @@ class BiasFloorplan(Groups):
             edge = x + side * (RES_IMPLANT_HALF + 0.3)
             s.paint("m1", Rect(min(x, edge) - RES_STRAP_W / 2, high.y0, max(x, edge) + RES_STRAP_W / 2, high.y1))
             s.paint("m1", Rect(edge - RES_STRAP_W / 2, ring_top, edge + RES_STRAP_W / 2, high.y1))
+
+
+Bias.floorplan = BiasFloorplan
 
 
 def bias(kit: str = "sky130A") -> Bias:

@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+from ..cell import Cell
+from ..netlist import Netlist
 from ..place import M3_W, RISER_GAP, RISER_PITCH, FetRows, Finger, Row
 from ..primitives.guardring import TAP_W, WELL_ENCLOSURE, GuardRing
 from ..tcl import LayoutError, Rect, TclScript
@@ -145,3 +147,39 @@ class Groups:
         s.paint("m2", Rect(x_ring - PATCH / 2, y - PATCH / 2, x_strap + PATCH / 2, y + PATCH / 2))
         s.paint("via1", square(x_ring, y, VIA1))
         s.paint("via1", square(x_strap, y, VIA1))
+
+    def add_fingers(self, n: Netlist) -> None:
+        """The drawn transistors without their dummies."""
+        for rows, body in ((self.n.rows, "vss"), (self.p.rows, "vdd")):
+            for row in rows:
+                for f in row.fingers:
+                    if not f.drain == f.gate == f.source == body:
+                        n.add(row.device.spice(f.name, f.drain, f.gate, f.source, body))
+
+
+class Drawn(Cell):
+    """A block that its floorplan draws; the subclass names the floorplan's class."""
+
+    floorplan: type
+
+    def build(self, root) -> None:
+        Cell.build(self, root)
+
+    def parts(self) -> list[Cell]:
+        return [self]
+
+    @property
+    def plan(self) -> Groups:
+        if "_plan" not in self.__dict__:
+            self.__dict__["_plan"] = self.floorplan(self)
+        return self.__dict__["_plan"]
+
+    @property
+    def ring(self) -> GuardRing:
+        return self.plan.ring
+
+    def outline(self) -> Rect:
+        return self.plan.ring.outline()
+
+    def draw(self, s: TclScript) -> None:
+        self.plan.draw(s)

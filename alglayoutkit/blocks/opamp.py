@@ -1,18 +1,16 @@
-"""Telescopic first stage and Miller second stage, the op-amp of A1 and A2 (schematic only)."""
+"""Telescopic first stage and Miller second stage, the op-amp of A1 and A2, and its layout."""
 
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..cell import Cell
 from ..devices import MimCap, Mosfet, Resistor, positive
 from ..netlist import Netlist
 from ..place import M3_W, RISER_GAP, Finger, Row
-from ..primitives.guardring import GuardRing
 from ..tcl import LayoutError, Rect, TclScript
 from .block import Block, whole
-from .floorplan import (M4_SPACE, PATCH, RES_GAP, RES_PAD, RES_IMPLANT, RES_IMPLANT_HALF, STRAP_W, Groups, dummies, pad_y,
-                        row_end, share_axis)
+from .floorplan import (M4_SPACE, PATCH, RES_GAP, RES_IMPLANT, RES_IMPLANT_HALF, RES_PAD, STRAP_W, Drawn, Groups,
+                        dummies, pad_y, row_end, share_axis)
 
 PORTS = ["vdd", "vss", "inp", "inn", "out", "o1", "ibias"]
 # the kit's pfet models end at l = 20 um, so a longer branch PMOS is a stack of 16 um devices
@@ -107,7 +105,7 @@ def plate_strip(w: float) -> Rect:
 
 
 @dataclass
-class OpAmp(Block):
+class OpAmp(Drawn, Block):
     """Ports: supply, inputs, output, the first-stage output o1 and the bias current input.
 
     The bias current enters ibias, the diode of the NMOS unit whose repeats make the tail and
@@ -126,40 +124,10 @@ class OpAmp(Block):
         """The drawn fingers without their dummies, so that a simulation sees the layout's widths."""
         z = self.sizes
         n = Netlist(self.name, self.ports)
-        for rows, body in ((self.plan.nrows, "vss"), (self.plan.prows, "vdd")):
-            for row in rows:
-                for f in row.fingers:
-                    if not f.drain == f.gate == f.source == body:
-                        n.add(row.device.spice(f.name, f.drain, f.gate, f.source, body))
+        self.plan.add_fingers(n)
         n.add(Resistor(0.69, z.nulling_l, self.kit).spice("rz", "o1", "nz", "vss"))
         n.add(MimCap(z.miller.w, z.miller.l, self.kit).spice("cc", "nz", "out"))
         return n
-
-    # layout
-    def build(self, root) -> None:
-        Cell.build(self, root)
-
-    def layout(self, gds_path: str) -> TclScript:
-        return Cell.layout(self, gds_path)
-
-    def parts(self) -> list:
-        return [self]
-
-    @property
-    def plan(self) -> "Floorplan":
-        if not hasattr(self, "_plan"):
-            self._plan = Floorplan(self)
-        return self._plan
-
-    @property
-    def ring(self) -> GuardRing:
-        return self.plan.ring
-
-    def outline(self) -> Rect:
-        return self.plan.ring.outline()
-
-    def draw(self, s: TclScript) -> None:
-        self.plan.draw(s)
 
 
 class Floorplan(Groups):
@@ -331,6 +299,9 @@ class Floorplan(Groups):
 
         s.comment("o1: the resistor's upper pad to its riser")
         self.pad_to_riser(s, self.res_x, pad_y(self.res_y, self.res_l, "top"), "o1")
+
+
+OpAmp.floorplan = Floorplan
 
 
 def opamp(kit: str = "sky130A") -> OpAmp:

@@ -13,7 +13,7 @@ The primitives of the first release are built, each signed off on its own.
 | `mirror_n`, `mirror_p` | one-to-one low-voltage cascode mirrors with dummies at both ends of every row | [doc/mirror.md](doc/mirror.md) |
 | `resarray` | 19 res_xhigh_po units of 500 kohm for the R-2R trim DAC, a dummy at each end | [doc/resarray.md](doc/resarray.md) |
 
-The op-amp of A1 and A2 (`alglayoutkit/blocks/opamp.py`) is laid out from the library's rows of fingers, with its Miller capacitor and nulling resistor inside its guard rings, and passes DRC, LVS and extraction in `signoff/opamp.toml`. The constant-gm bias block that feeds it (`alglayoutkit/blocks/bias.py`) has a netlist and no layout yet, so that configuration runs its rows on the extracted op-amp with the bias block's schematic, over the 11 op-amp corners and 40 mismatch samples, and stays open until the bias block is drawn. `alglayoutkit/sizing/opamp.py` sizes the op-amp from gm/ID tables of the kit's transistors (`alglayoutkit/sizing/gmid.py`) ([doc/opamp.md](doc/opamp.md), [reports/opamp_sizing.md](reports/opamp_sizing.md)).
+The op-amp of A1 and A2 (`alglayoutkit/blocks/opamp.py`) and the constant-gm bias block that feeds it (`alglayoutkit/blocks/bias.py`) are laid out from the library's rows of fingers, the op-amp with its Miller capacitor and nulling resistor and the bias block with its resistor, each inside its guard rings. `signoff/opamp.toml` signs them off on the extraction with the switch that the reset bench uses, over the 11 op-amp corners and 40 mismatch samples, and `signoff/opamp_crossings.toml` holds the same rows at the crossing corners. `alglayoutkit/sizing/opamp.py` sizes the op-amp from gm/ID tables of the kit's transistors (`alglayoutkit/sizing/gmid.py`) ([doc/opamp.md](doc/opamp.md), [reports/opamp_sizing.md](reports/opamp_sizing.md)).
 
 ## Fresh machine
 
@@ -28,7 +28,11 @@ which is the primitives' sign-off.
 
 A guard ring is signed off inside every cell it surrounds, where LVS sees its ports with the cell's devices, and `make check-rings` proves it closed. A ring alone holds no device for LVS to match, so it is not a signed-off cell: the standalone `guardring` is built only as an input of the ring check.
 
-`make signoff-opamp` runs `signoff run signoff/opamp.toml`. `make test` runs pytest, and `make crossings` runs `signoff/primitives_crossings.toml` and `signoff/opamp_crossings.toml` at the crossing corners outside CI ([reports/crossings.md](reports/crossings.md)).
+`make signoff-opamp` runs `signoff run signoff/opamp.toml`, which CI also runs. At commit 3a27f1f its last line read
+
+    SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals
+
+and `make crossings` ended on SIGNOFF PASS for both crossings configurations on the same code. `make test` runs pytest, and `make crossings` runs `signoff/primitives_crossings.toml` and `signoff/opamp_crossings.toml` at the crossing corners outside CI ([reports/crossings.md](reports/crossings.md)).
 
 `make checks` runs our own layout checks on the built cells. The arrays, switches and transistor rows are judged wherever they are drawn, bare, inside their rings, or placed in a block, as the CLI lists them (`--list-arrays`, `--list-switches`, `--list-fets`).
 
@@ -59,7 +63,7 @@ Every tool in the table but the Python packages is on the machine, so nothing st
 |---|---|
 | `alglayoutkit/` | `tcl.py` (Magic Tcl writer), `devices.py` (generator calls), `place.py` (rows of transistor fingers), `cell.py`, `netlist.py`, `cli.py` |
 | `alglayoutkit/primitives/` | one module a primitive |
-| `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp with its layout, and the bias |
+| `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp and the bias block with their layouts, and the floorplan they share (`floorplan.py`) |
 | `alglayoutkit/sizing/` | gm/ID tables of the kit's transistors and their generator, and the op-amp's sizing |
 | `alglayoutkit/checks/` | our own layout checks: `units.py` (flat extraction of a built cell and its unit capacitors), `fets.py` (its transistors), `centroid.py`, `dummies.py`, `rings.py` |
 | `benches/primitives/`, `benches/opamp/` | ngspice decks of the primitive and op-amp rows |

@@ -14,7 +14,7 @@ The bias current enters `ibias`, the diode-connected NMOS unit mb1 (1 / 2 um). T
 
 ## Bias block
 
-`alglayoutkit/blocks/bias.py` is a beta multiplier. mn1 is an NMOS diode (4 / 2 um), mn2 four repeats of it on a res_xhigh_po resistor of 60 um, and a PMOS mirror (mp1, mp2, 2 / 4 um) makes the two branches carry the same current, about 0.26 uA at tt_27. Each output (mp3, mp4) is four repeats of mp2, so each op-amp gets about 1 uA. The core runs in weak inversion, where its current is set by the resistor and the ratio of four, so the gm of the op-amps' devices follows 1/R. The outputs are repeats of the core's device and not one wider PMOS, because a single 4 / 4 um device gave 1.6 times the current of a 2 / 4 um one instead of twice.
+`alglayoutkit/blocks/bias.py` is a beta multiplier. mn1 is an NMOS diode (4 / 2 um), mn2 four repeats of it on a res_xhigh_po resistor of four 15 um segments in series (60 um), and a PMOS mirror (mp1, mp2, 2 / 4 um) makes the two branches carry the same current, about 0.26 uA at tt_27. Each output (mp3, mp4) is four repeats of mp2, so each op-amp gets about 1 uA. The core runs in weak inversion, where its current is set by the resistor and the ratio of four, so the gm of the op-amps' devices follows 1/R. The outputs are repeats of the core's device and not one wider PMOS, because a single 4 / 4 um device gave 1.6 times the current of a 2 / 4 um one instead of twice.
 
 | port | meaning |
 |---|---|
@@ -23,9 +23,11 @@ The bias current enters `ibias`, the diode-connected NMOS unit mb1 (1 / 2 um). T
 | `vrep` | A1's precharge level for `o1` |
 | `phi3` | high during phi3, when the replica's boost runs |
 
-The replica level is a PMOS diode (mpr, 24 / 0.5 um) fed by NMOS copies of the bias current, a copy of m10's source-gate voltage at m10's current density. One copy runs all the time and fifteen more are switched in by `phi3`, because the precharge must hold `o1` against the kick that reaches it through the Miller capacitor when `vcds` jumps by 0.5 V. In an early run with 1 uA and no boost, the rising output's residual was 4.7 mV at tt_27. The copies mirror a diode of their own, so the boost's edges stay off the core and off the op-amps' currents. While the copies shared the core's diode, ss_85 read 1.2 to 1.4 mV. mp5, one more repeat of mp2, feeds the core's current into mn6, a stack of four NMOS units in series, and each boost unit (mn4) then carries four times that, the op-amps' unit current. The copy that runs all the time (mn3) is a second stack of four units, so it carries a quarter of the unit current. Stacks of the same unit keep the ratios where a narrower device would not: with a 1 / 2 um diode the boost units carried 1.3 times the unit current at ss_0 and `vrep` fell to 0.2 mV above `o1`. With the boost on, `vrep` stands 12.8 to 15.8 mV above `o1`'s quiescent level over the corners, inside the 0 to 50 mV that the architecture asks for (a level that errs low turns m10 hard on). Our row holds the corners only, and mismatch of the replica is not simulated by it.
+The replica level is a PMOS diode (mpr, six repeats of one 4 / 0.5 um finger of m10) fed by NMOS copies of the bias current, a copy of m10's source-gate voltage near m10's current density. A quarter copy runs all the time and twelve more are switched in by `phi3`, because the precharge must hold `o1` against the kick that reaches it through the Miller capacitor when `vcds` jumps by 0.5 V. In an early run with 1 uA and no boost, the rising output's residual was 4.7 mV at tt_27. The copies mirror a diode of their own, so the boost's edges stay off the core and off the op-amps' currents. While the copies shared the core's diode, ss_85 read 1.2 to 1.4 mV. mp5, one more repeat of mp2, feeds the core's current into mn6, a stack of four replica units in series, and each boost unit (mn4) then carries four times that, the op-amps' unit current. The copy that runs all the time (mn3) is a second stack of four units, so it carries a quarter of the unit current. Stacks of the same unit keep the ratios where a narrower device would not: with a 1 / 2 um diode the boost units carried 1.3 times the unit current at ss_0 and `vrep` fell to 0.2 mV above `o1`. The replica units are 2 / 1 um, the current density of the core's 4 / 2 um devices at a size of their own, so the centroid check judges them apart from the core's row.
 
-The start-up is a chain of five long PMOS devices (0.42 / 20 um each) with their gates on mn1's gate. In the zero-current state that gate is low, the chain pulls the node `start` up, and ms3 pulls the PMOS gates down until current flows. Once the core runs, ms2 holds `start` low, and the chain draws 13 to 31 nA (an operating point of the bias block alone at tt_27, ss_0, fs_0, sf_85 and ff_85, run by hand), against 200 to 360 nA in each core branch. It does not draw nothing.
+With the boost on, `vrep` stands 25.1 to 29.2 mV above `o1`'s quiescent level over the corners on the extraction, inside the 0 to 50 mV that the architecture asks for (a level that errs low turns m10 hard on). Sixteen boost units gave 4.5 to 9.1 mV, too close to zero for the replica's mismatch, and twelve also draw less. Over the 40 mismatch samples of the loop-gain bench at tt_27 on the extraction, `vrep` reads 16.8 to 37.1 mV above `o1` (mean 25.7 mV, sigma 4.6 mV), so no sample errs low. Our row holds the corners only.
+
+The start-up is a long PMOS pull-up (ms1, 0.5 / 20 um) with its gate on mn1's gate. In the zero-current state that gate is low, ms1 pulls the node `start` up, and ms3 pulls the PMOS gates down until current flows. Once the core runs, ms2 holds `start` low, and ms1 goes on drawing 67 to 189 nA (an operating point of the bias block alone at ss_0, tt_27, sf_85 and ff_85, run by hand), against 200 to 360 nA in each core branch. A chain of five 0.42 / 20 um devices drew a sixth of that, but would have been a row 147 um long. With one pull-up, a sense device ms2 of 1 / 1 um let `start` rise far enough for ms3 to pull on the PMOS gates: the bias current rose by up to 55 % at fs_85 and the power-up ratio fell to 0.86. ms2 and ms3 are 4 / 1 um, and `start` sits 8 to 20 mV above ground at those corners.
 
 ## Sizing
 
@@ -40,34 +42,34 @@ The sizing evaluates the thesis's thermal-plus-flicker expression (section 3.2.1
 
 ## Results
 
-These are from `signoff run signoff/opamp.toml` at the commit that `reports/opamp_sizing.md` names. The op-amp and the switch are extracted there, and the bias block, which has no layout yet, is on its schematic, so every row stands as its schematic item and in `signoff/pending`. The loop gain comes from `benches/opamp/loopgain.sp`: a unity-gain buffer at `vcm` into 5 pF, biased by the bias block, with a Tian probe at the output.
+These are from `signoff run signoff/opamp.toml` at the commit that `reports/opamp_sizing.md` names, with the op-amp, the bias block and the switch extracted. The run ended on SIGNOFF PASS. The loop gain comes from `benches/opamp/loopgain.sp`: a unity-gain buffer at `vcm` into 5 pF, biased by the bias block, with a Tian probe at the output.
 
 | corner | DC gain (dB) | phase margin (deg) | unity-gain frequency (MHz) | `o1` (V) | replica (mV) | PSRR at 1 kHz (dB) | reset residual (mV) | start-up ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt_27 | 115.6 | 66.0 | 5.72 | 0.754 | 14.5 | 76.3 | -0.043 | 1.0000 |
-| tt_0 | 114.3 | 65.9 | 5.63 | 0.714 | 14.1 | 76.2 | -0.059 | 1.0000 |
-| tt_85 | 111.7 | 66.4 | 5.81 | 0.840 | 15.3 | 76.4 | -0.018 | 1.0000 |
-| ss_0 | 112.7 | 70.8 | 4.67 | 0.707 | 14.4 | 74.0 | -0.738 | 1.0000 |
-| ss_85 | 114.2 | 71.6 | 4.88 | 0.834 | 16.0 | 74.4 | -0.471 | 1.0000 |
-| ff_0 | 115.0 | 60.4 | 6.92 | 0.720 | 13.7 | 78.5 | 0.007 | 1.0000 |
-| ff_85 | 107.5 | 60.6 | 6.98 | 0.844 | 14.5 | 78.5 | -0.006 | 1.0000 |
-| sf_0 | 112.4 | 65.8 | 5.66 | 0.663 | 14.9 | 76.3 | -0.045 | 1.0000 |
-| sf_85 | 98.8 | 66.4 | 5.40 | 0.788 | 16.1 | 75.8 | -0.015 | 1.0000 |
-| fs_0 | 115.5 | 65.9 | 5.60 | 0.766 | 13.2 | 76.0 | -0.058 | 1.0000 |
-| fs_85 | 116.2 | 66.8 | 5.84 | 0.892 | 14.6 | 76.4 | -0.016 | 1.0000 |
+| tt_27 | 115.6 | 66.0 | 5.72 | 0.754 | 26.8 | 76.3 | -0.013 | 1.0000 |
+| tt_0 | 114.3 | 65.9 | 5.63 | 0.714 | 25.9 | 76.2 | -0.026 | 1.0000 |
+| tt_85 | 111.7 | 66.4 | 5.81 | 0.840 | 28.3 | 76.4 | -0.012 | 1.0000 |
+| ss_0 | 112.7 | 70.8 | 4.67 | 0.707 | 25.8 | 74.0 | -0.496 | 1.0000 |
+| ss_85 | 114.2 | 71.6 | 4.88 | 0.834 | 28.4 | 74.4 | -0.626 | 1.0000 |
+| ff_0 | 115.0 | 60.4 | 6.92 | 0.720 | 26.1 | 78.5 | 0.013 | 1.0000 |
+| ff_85 | 107.5 | 60.6 | 6.98 | 0.844 | 28.2 | 78.5 | 0.012 | 1.0000 |
+| sf_0 | 112.4 | 65.8 | 5.66 | 0.663 | 26.8 | 76.3 | -0.014 | 1.0000 |
+| sf_85 | 98.8 | 66.4 | 5.41 | 0.788 | 29.2 | 75.8 | -0.021 | 1.0000 |
+| fs_0 | 115.5 | 65.9 | 5.60 | 0.766 | 25.1 | 76.0 | -0.029 | 1.0000 |
+| fs_85 | 116.2 | 66.8 | 5.84 | 0.892 | 27.6 | 76.5 | -0.011 | 1.0000 |
 
 | row | limit | worst |
 |---|---|---|
-| `dc_gain`, `dc_gain_mismatch` | at least 70 dB | 98.8 dB at sf_85, 114.7 dB over 40 samples |
-| `phase_margin`, `phase_margin_mismatch` | at least 55 degrees | 60.4 degrees at ff_0, 60.9 degrees over 40 samples |
+| `dc_gain`, `dc_gain_mismatch` | at least 70 dB | 98.8 dB at sf_85, 114.9 dB over 40 samples |
+| `phase_margin`, `phase_margin_mismatch` | at least 55 degrees | 60.4 degrees at ff_0, 62.4 degrees over 40 samples |
 | `psrr` (stretch) | at least 50 dB | 74.0 dB at ss_0, and 74.4 dB at the crossings |
-| `reset_residual` (ours) | -1 to 1 mV | -0.738 mV at ss_0 |
+| `reset_residual` (ours) | -1 to 1 mV | -0.626 mV at ss_85 |
 | `bias_startup` (ours) | at least 0.95 | 1.0000 at every corner |
-| `replica_level` (ours) | 0 to 50 mV | 13.2 mV at fs_0 |
+| `replica_level` (ours) | 0 to 50 mV | 25.1 mV at fs_0, 29.2 mV at sf_85 |
 
-The unity-gain frequency stays above the 4.5 MHz target at every corner, with the least (4.67 MHz) at ss_0. `make crossings` holds the same rows at the five crossing corners on the schematic (`reports/crossings.md`). The planted fault `tests/faults/miller_fifth.patch` cuts the Miller capacitor to one fifth (12 by 12 um) in the netlist and the layout, and the `faults` check saw the phase margin fall to 3.3 to 13.0 degrees over the corners.
+The unity-gain frequency stays above the 4.5 MHz target at every corner, with the least (4.67 MHz) at ss_0. `make crossings` holds the same rows at the five crossing corners on the extraction (`reports/crossings.md`). The planted fault `tests/faults/miller_fifth.patch` cuts the Miller capacitor to one fifth (12 by 12 um) in the netlist and the layout, and the `faults` check saw the phase margin fall to 3.3 to 13.0 degrees over the corners.
 
-## Layout
+## Layout of the op-amp
 
 `Floorplan` in `alglayoutkit/blocks/opamp.py` draws the op-amp as one cell from the library's rows of single fingers (`alglayoutkit/place.py`). The NMOS rows lie at the bottom and the PMOS rows above them, each row on its own body tap. Every net leaves its row on a metal2 track to one column of metal3 risers at the right, which both groups share, so a net's risers in the two groups are one wire and the ports are labelled there.
 
@@ -100,6 +102,27 @@ The extraction counts the top plate's metal4 over the bottom plate's metal3 once
 | ff_85 | 107.5 | 107.5 | 62.0 | 60.6 | 7.32 | 6.98 |
 
 The extracted figures are those of the sign-off run, and the schematic's come from `signoff sim signoff/opamp.toml loopgain --schematic` on the same commit (`reports/opamp_sizing.md`). The extraction puts 25.3 fF of wiring on `o1` and 118.7 fF on `out`, of which 62 fF is the plate overlap above. The unity-gain frequency falls by about 4 % and the phase margin by 1.4 to 1.7 degrees.
+
+## Layout of the bias block
+
+`BiasFloorplan` in `alglayoutkit/blocks/bias.py` draws the bias block on the same plan as the op-amp (`alglayoutkit/blocks/floorplan.py`): NMOS rows under PMOS rows, one riser column at the right, a p-tap ring on `vss` and an n-well ring on `vdd` joined to the PMOS taps.
+
+| row, bottom to top | fingers, each W / L (um) |
+|---|---|
+| NMOS 0 | ms2, ms3 (4 / 1) |
+| NMOS 1 | the core, mn2 mn2 mn1 mn2 mn2 (4 / 2) |
+| NMOS 2 | three boost units, the stack mn6, three boost units (2 / 1) |
+| NMOS 3 | three boost units, the stack mn3, three boost units (2 / 1) |
+| NMOS 4 | mn5 (4 / 0.15) |
+| PMOS 0 | the replica mpr, six fingers (4 / 0.5) |
+| PMOS 1 | mp3 mp4 mp4 mp3 (2 / 4) |
+| PMOS 2 | mp1 mp2 mp5 (2 / 4) |
+| PMOS 3 | mp3 mp4 mp4 mp3 (2 / 4) |
+| PMOS 4 | ms1 (0.5 / 20) |
+
+Every row ends in a dummy of its own size. mn1 sits in the middle of the core row, so the ratio of four is in common centroid, and mp2, the diode that the outputs copy, sits in the middle of the three mirror rows, with mp3 and mp4 about it in both rows above and below. The stacks join their inner nodes in metal1 between neighbouring fingers and take no track. The resistor's four segments stand right of the risers with a dummy segment on each side, joined at alternate ends in metal1, so both of its ends lie at the bottom: `rs` rises to its riser in metal4, and the other end and both dummies are strapped to the p-tap ring.
+
+`signoff run signoff/opamp.toml` finds no DRC violation in the bias block in Magic or in KLayout's deck, reports 52 devices and 6 ports matched in LVS, and measures 4864.6 um2. The pull-up ms1 sets the width. `make checks` passes it: the core's mn2, the boost units, mp3, mp4 and the replica each lie 0.000 um from the centroid of their finger size, the 10 rows hold 20 dummies, and both rings are closed.
 
 ## Headroom
 
@@ -146,14 +169,14 @@ The stack from `d1` down to the tail node holds about 0.45 V at the corners at 1
 | clock inverters of 14 switches | 1.0 | 3.1 |
 | channel | 79.0 | 76.7 |
 
-The first column is from the sizing report of commit 0f44ba9 (the run at e51b6a7), and the second from the report regenerated from the run at 217f3b5, with the op-amp extracted. Four changes took 4.4 uA out of the op-amps and the bias block at ff_85. On the schematic of commit ca16676, before the layout, the unity-gain frequency at ss_0 went from 4.57 to 4.81 MHz with them and the least phase margin from 58.9 to 63.3 degrees:
+The first column is from the sizing report of commit 0f44ba9 (the run at e51b6a7), and the second from the report regenerated from the run at 3a27f1f, with the op-amp, the bias block and the switch extracted. Four changes took 4.4 uA out of the op-amps and the bias block at ff_85. On the schematic of commit ca16676, before the layout, the unity-gain frequency at ss_0 went from 4.57 to 4.81 MHz with them and the least phase margin from 58.9 to 63.3 degrees:
 
 - the cascode-bias branches carry an eighth of the unit current instead of a quarter (0.7 uA for two op-amps);
 - the bias core runs at a quarter of the op-amps' current, with each output four repeats of the core's PMOS (2.2 uA);
 - the replica's standing copy carries a quarter of the unit current instead of all of it, and its reference a quarter instead of half (1.4 uA together);
 - the resistor was set to 60 um, which gives the op-amp 0.80 uA of bias current at ss_0 against 0.81 uA before. The mirror's change alone raised the unity-gain frequency at ss_0.
 
-The clock current was counted at 1 uA before it was measured. At ff_85 nearly half of the 221 nA is leakage of the inverters' off devices, which does not fall with the clock rate. `tests/test_opamp_sizing.py` holds the estimate at ff_85 under 77 uA, and the channel's own supply bench decides.
+Since then the bias block's layout took the boost from fifteen units to twelve and its start-up pull-up from five devices to one, which nearly cancel at ff_85 (0.2 uA less in the boost, 0.16 uA more in the pull-up). The clock current was counted at 1 uA before it was measured. At ff_85 nearly half of the 221 nA is leakage of the inverters' off devices, which does not fall with the clock rate. `tests/test_opamp_sizing.py` holds the estimate at ff_85 under 77 uA, and the channel's own supply bench decides.
 
 ## Comparisons
 

@@ -25,14 +25,14 @@ The mirror's worst point is the PMOS mirror at 1.62 V with its output at 1.3 V, 
 
 ## Op-amp at the crossings
 
-`make crossings` also runs `signoff run signoff/opamp_crossings.toml`, which holds the op-amp's locked rows and our own rows of `signoff/opamp.toml` at the crossing corners of `signoff/opamp_crossings.limits.toml`. Neither the op-amp nor the bias block has a layout, so each row holds on the schematic, and the run ends on SIGNOFF OPEN with the five rows' layout items in `signoff/pending`. The figures below are from that run at commit 217f3b5, on the schematic with the op-amp's netlist of drawn fingers, its mirror at 32 / 2 um, its cascode-bias branches at an eighth of the unit's current and the bias core at a quarter of the op-amps' current. The op-amp has a layout since that commit, and this configuration does not use it yet.
+`make crossings` also runs `signoff run signoff/opamp_crossings.toml`, which holds the op-amp's locked rows and our own rows of `signoff/opamp.toml` at the crossing corners of `signoff/opamp_crossings.limits.toml`, on the extracted op-amp, bias block and switch. DRC, LVS and the planted faults are the op-amp configuration's. The run at commit 3a27f1f ended on SIGNOFF PASS, and the figures below are from it.
 
 | corner | DC gain (dB) | phase margin (deg) | PSRR at 1 kHz (dB) | reset residual (mV) | start-up ratio | replica (mV) |
 |---|---|---|---|---|---|---|
-| tt_27 | 115.7 | 67.6 | 76.8 | -0.016 | 1.0000 | 14.5 |
-| ss_0 | 112.8 | 72.5 | 74.4 | -0.333 | 1.0000 | 14.4 |
-| ff_85_lowvdd | 100.4 | 61.5 | 76.1 | -0.001 | 1.0000 | 17.5 |
-| ss_27_fastpassives | 113.4 | 61.3 | 79.0 | 0.001 | 1.0000 | 14.5 |
-| ff_27_slowpassives | 115.6 | 73.3 | 74.7 | -0.494 | 1.0000 | 14.7 |
+| tt_27 | 115.6 | 66.0 | 76.3 | -0.013 | 1.0000 | 26.8 |
+| ss_0 | 112.7 | 70.8 | 74.0 | -0.496 | 1.0000 | 25.8 |
+| ff_85_lowvdd | 100.4 | 60.2 | 75.8 | 0.012 | 1.0000 | 31.4 |
+| ss_27_fastpassives | 113.4 | 59.7 | 78.5 | 0.013 | 1.0000 | 27.4 |
+| ff_27_slowpassives | 115.6 | 71.7 | 74.4 | -0.763 | 1.0000 | 26.4 |
 
-Every row holds, the stretch row `psrr` included. With the mirror at 16 / 4 um it read 41.8 dB at ff_85_lowvdd, where the PMOS mirror's gate node `d1` left the reference cascode m3 close to the edge of saturation. The 32 / 2 um mirror stands about 100 mV lower in source-gate voltage, and m3 keeps 124 mV over vdsat there ([doc/opamp.md](../doc/opamp.md), Headroom).
+Every row holds, the stretch row `psrr` included. The least phase margin is at ss_27_fastpassives, and the largest reset residual at ff_27_slowpassives. With the mirror at 16 / 4 um the stretch row read 41.8 dB at ff_85_lowvdd, where the PMOS mirror's gate node `d1` left the reference cascode m3 close to the edge of saturation. The 32 / 2 um mirror stands about 100 mV lower in source-gate voltage, and m3 keeps 124 mV over vdsat there on the schematic ([doc/opamp.md](../doc/opamp.md), Headroom). Mismatch was not simulated at the crossings.

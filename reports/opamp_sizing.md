@@ -35,39 +35,39 @@
 
 Targets the sizing misses: second-stage gm 0.2195 mS, under the target of 0.3 mS.
 
-The rows below are the extremes of `signoff run signoff/opamp.toml` at commit 217f3b5, over the 11 corners or the 40 mismatch samples at tt_27. The op-amp and the switch are extracted there and the bias block is on its schematic, since it has no layout yet.
+The rows below are the extremes of `signoff run signoff/opamp.toml` at commit 3a27f1f, over the 11 corners or the 40 mismatch samples at tt_27, with the op-amp, the bias block and the switch extracted.
 
 | row | least | where | greatest | where | limit |
 |---|---|---|---|---|---|
 | `bias_startup` | 1 | ff_0 | 1 | tt_85 | at least 0.95 (ours) |
-| `dc_gain` | 98.83 | sf_85 | 116.2 | fs_85 | at least 70 dB |
-| `dc_gain_mismatch` | 114.7 | tt_27 sample 1 | 116.2 | tt_27 sample 27 | at least 70 dB |
-| `phase_margin` | 60.39 | ff_0 | 71.59 | ss_85 | at least 55 deg |
-| `phase_margin_mismatch` | 60.9 | tt_27 sample 27 | 69.35 | tt_27 sample 1 | at least 55 deg |
+| `dc_gain` | 98.84 | sf_85 | 116.2 | fs_85 | at least 70 dB |
+| `dc_gain_mismatch` | 114.9 | tt_27 sample 11 | 116 | tt_27 sample 5 | at least 70 dB |
+| `phase_margin` | 60.39 | ff_0 | 71.6 | ss_85 | at least 55 deg |
+| `phase_margin_mismatch` | 62.36 | tt_27 sample 36 | 68.94 | tt_27 sample 11 | at least 55 deg |
 | `psrr` | 74.05 | ss_0 | 78.55 | ff_85 | at least 50 dB (stretch) |
-| `replica_level` | 13.25 | fs_0 | 16.13 | sf_85 | 0 to 50 mV (ours) |
-| `reset_residual` | -0.7381 | ss_0 | 0.0071 | ff_0 | -1 to 1 mV (ours) |
+| `replica_level` | 25.12 | fs_0 | 29.15 | sf_85 | 0 to 50 mV (ours) |
+| `reset_residual` | -0.6256 | ss_85 | 0.0131 | ff_0 | -1 to 1 mV (ours) |
 
 The supply currents come from the same run's loop-gain bench, where the op-amp and the bias block have supplies of their own. The whole bias block is the bench's, which feeds A1's bias, with A2's bias added and the phi3 boost for 5% of the cycle. One op-amp's share adds half the block, and the channel is two shares, the DAC's 3.8 uA and the clock inverters of 14 switches at 221 nA each (3.09 uA, the extracted `tgate` at ff_85), against the specification's 80 uA. The clock figure of ff_85 stands at every corner, and the switch draws less elsewhere (104 nA at tt_27).
 
 | corner | op-amp (uA) | bias block (uA) | one op-amp's share (uA) | channel (uA) |
 |---|---|---|---|---|
-| ff_0 | 24.6 | 4.22 | 26.7 | 60.4 |
-| ff_85 | 32.1 | 5.54 | 34.9 | 76.7 |
-| fs_0 | 20.7 | 3.56 | 22.5 | 51.9 |
-| fs_85 | 27.1 | 4.68 | 29.4 | 65.7 |
-| sf_0 | 20.8 | 3.53 | 22.6 | 52.0 |
-| sf_85 | 27.2 | 4.65 | 29.5 | 65.9 |
-| ss_0 | 17.9 | 3.05 | 19.4 | 45.7 |
-| ss_85 | 23.4 | 4.02 | 25.5 | 57.8 |
-| tt_0 | 20.8 | 3.55 | 22.5 | 51.9 |
-| tt_27 | 22.7 | 3.90 | 24.7 | 56.3 |
-| tt_85 | 27.1 | 4.66 | 29.5 | 65.8 |
+| ff_0 | 24.6 | 4.13 | 26.7 | 60.3 |
+| ff_85 | 32.1 | 5.52 | 34.9 | 76.7 |
+| fs_0 | 20.7 | 3.50 | 22.5 | 51.8 |
+| fs_85 | 27.1 | 4.67 | 29.4 | 65.7 |
+| sf_0 | 20.8 | 3.46 | 22.5 | 51.9 |
+| sf_85 | 27.2 | 4.63 | 29.5 | 65.9 |
+| ss_0 | 17.9 | 3.00 | 19.4 | 45.7 |
+| ss_85 | 23.5 | 4.01 | 25.5 | 57.8 |
+| tt_0 | 20.8 | 3.48 | 22.5 | 51.9 |
+| tt_27 | 22.7 | 3.85 | 24.7 | 56.2 |
+| tt_85 | 27.1 | 4.65 | 29.5 | 65.8 |
 
-The loop gain of the extracted op-amp, with the bias block on its schematic, from the same run, beside the op-amp's schematic from `signoff sim signoff/opamp.toml loopgain --schematic` on the same commit. The extraction adds 25.3 fF of wiring on `o1`, 71.0 fF of wiring on `nz`, 118.7 fF of wiring on `out`.
+The loop gain on the extraction, from the same run, beside the schematic's from `signoff sim signoff/opamp.toml loopgain --schematic` on the same commit. The extraction adds 25.3 fF of wiring on `o1`, 71.0 fF of wiring on `nz`, 118.7 fF of wiring on `out`.
 
 | corner | DC gain, schematic (dB) | extracted (dB) | phase margin, schematic (deg) | extracted (deg) | unity-gain frequency, schematic (MHz) | extracted (MHz) |
 |---|---|---|---|---|---|---|
 | tt_27 | 115.7 | 115.6 | 67.6 | 66.0 | 5.98 | 5.72 |
-| ss_0 | 112.8 | 112.7 | 72.5 | 70.8 | 4.86 | 4.67 |
+| ss_0 | 112.7 | 112.7 | 72.5 | 70.8 | 4.86 | 4.67 |
 | ff_85 | 107.5 | 107.5 | 62.0 | 60.6 | 7.32 | 6.98 |
