@@ -153,7 +153,7 @@ The stack from `d1` down to the tail node holds about 0.45 V at the corners at 1
 
 `benches/opamp/reset.sp` runs A1 as the correlated double sampler holds it, with C2 from C1 and ideal capacitors of C1, Ct, C2 and C3. After a first reset and a transfer that takes the output to 1.4 V or 0.4 V, the reset starts at 2 us: our `tgate` closes across C2, C1's bottom plate returns to `vcm`, and for the 50 ns of phi3 two `tgate`s in parallel precharge `vcds` to `vcm` while one more holds `o1` at `vrep`. The residual is the output 250 ns after the reset starts against its value at 3.5 us, and `reset_residual_mv` is the larger of the two in magnitude. In an earlier run with a 15.6 kohm nulling resistor, one switch on `vcds` left 0.97 mV at ss_0, where its 6.9 kohm charges 2.7 pF too slowly for 50 ns, and two left 0.40 mV, so the channel will want the double switch there. Without the precharge (the switches' gates tied low) the falling output kept 2.9 mV at tt_27 on the schematic, against 0.005 mV with it, which `tests/test_bias.py` holds.
 
-`benches/opamp/powerup.sp` reads the bias current in three starts against its operating-point value. Twice `vdd` ramps from 0 V, in 1 us and in 1 ms, with every node at 0 V, and the current is read 20 us after the ramp. From 0 V the PMOS gates start low and the core starts by itself, so these two cannot show the start-up's need. In the third, `vdd` stands at its value and `.ic` holds the core in its zero-current state (`vp` at `vdd`, `vn` at 0 V) for the initial point, and the current is read 10 us after it is let go. `bias_startup_ratio` is the least of the three. The transients use Gear integration, because a current read at one time point rang by up to 6 % under the trapezoidal rule. Every ratio reads 1.0000 at every corner. With ms3 removed (`tests/faults/startup_removed.patch`) the third start reads 5.4e-6 to 8.0e-6 over the corners, and the fault is a `[[fault]]` of `signoff/opamp.toml` that the `bias_startup` row catches.
+`benches/opamp/powerup.sp` reads the bias current in three starts against its operating-point value. Twice `vdd` ramps from 0 V, in 1 us and in 1 ms, with every node at 0 V, and the current is read 20 us after the ramp. From 0 V the PMOS gates start low and the core starts by itself, so these two cannot show the start-up's need. In the third, `vdd` stands at its value and `.ic` holds the core in its zero-current state (`vp` at `vdd`, `vn` at 0 V) for the initial point, and the current is read 10 us after it is let go. `bias_startup_ratio` is the least of the three. The transients use Gear integration, because a current read at one time point rang by up to 6 % under the trapezoidal rule. Every ratio reads 1.0000 at every corner. With ms3 left out of the layout and the netlist (`tests/faults/startup_removed.patch`) the third start reads 6.0e-6 to 9.2e-6 over the corners on the extraction, and the fault is a `[[fault]]` of `signoff/opamp.toml` that the `bias_startup` row catches.
 
 `benches/opamp/psrr.sp` puts an AC signal of 1 on `vdd`, which feeds the op-amp and the bias block, and reads the buffer's output at 1 kHz.
 
