@@ -10,6 +10,7 @@ CELLS := $(shell $(PYTHON_BASE) -m alglayoutkit --list)
 ARRAYS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-arrays)
 SWITCHES := $(shell $(PYTHON_BASE) -m alglayoutkit --list-switches)
 FETS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-fets)
+ROWS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-rows)
 RINGS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-rings)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alglayoutkit -name '*.py')
@@ -50,10 +51,10 @@ check-centroid: $(ARRAYS:%=build/checks/%/unit.txt) $(FETS:%=build/checks/%/unit
 	arrays=0; $(PY) -m alglayoutkit.checks.centroid --build build $(ARRAYS) || arrays=1; \
 	$(PY) -m alglayoutkit.checks.centroid --build build --kind fets $(FETS) && exit $$arrays
 
-check-dummies: $(ARRAYS:%=build/checks/%/unit.txt) $(SWITCHES:%=build/checks/%/unit.txt) $(FETS:%=build/checks/%/unit.txt)
+check-dummies: $(ARRAYS:%=build/checks/%/unit.txt) $(SWITCHES:%=build/checks/%/unit.txt) $(ROWS:%=build/checks/%/unit.txt)
 	status=0; $(PY) -m alglayoutkit.checks.dummies --build build --dummy-net vss $(ARRAYS) || status=1; \
 	$(PY) -m alglayoutkit.checks.dummies --build build --kind switch $(SWITCHES) || status=1; \
-	$(PY) -m alglayoutkit.checks.dummies --build build --kind fets $(FETS) || status=1; \
+	$(PY) -m alglayoutkit.checks.dummies --build build --kind fets $(ROWS) || status=1; \
 	exit $$status
 
 # each guard ring closed, from the GDS

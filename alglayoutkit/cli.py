@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .blocks.bias import Bias, bias
 from .blocks.opamp import OpAmp, opamp
+from .blocks.trimdac import TrimDac, trimdac
 from .primitives.caparray import CapArray, caparray_cds, caparray_lp
 from .primitives.diffpair import DiffPair, diffpair_cc, diffpair_id
 from .primitives.guardring import GuardRing, Ringed, guardring
@@ -39,6 +40,7 @@ CELLS = {
     "resarray": resarray,
     "opamp": opamp,
     "bias": bias,
+    "trimdac": trimdac,
 }
 
 # built as an input of the ring check only: a ring alone holds no device for LVS to match
@@ -69,6 +71,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--list-switches", action="store_true", help="print the switches' names")
     parser.add_argument("--list-rings", action="store_true", help="print each ringed cell with its rings' nets")
     parser.add_argument("--list-fets", action="store_true", help="print the cells of matched transistor rows")
+    parser.add_argument("--list-rows", action="store_true", help="print every cell of transistor rows with dummies")
     args = parser.parse_args(argv)
 
     if args.list:
@@ -85,6 +88,9 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     if args.list_fets:
         print(" ".join(holding((DiffPair, Mirror, OpAmp, Bias))))
+        return 0
+    if args.list_rows:
+        print(" ".join(holding((DiffPair, Mirror, OpAmp, Bias, TrimDac))))
         return 0
     if args.list_rings:
         print(" ".join(spec for spec in map(ring_spec, CELLS) if spec))

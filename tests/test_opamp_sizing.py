@@ -203,11 +203,11 @@ def test_supplies_fail_on_a_missing_or_garbled_current(tmp_path, log, message):
 def test_channel_share_by_hand():
     from alglayoutkit.sizing.opamp import channel_ua
 
-    # block 2.1 + 1.0 + 0.05 * 15.2 = 3.86 uA; 14 switches at 221 nA are 3.094 uA
+    # block 2.1 + 1.0 + 0.05 * 15.2 = 3.86 uA; the DAC 4.08 uA; 14 switches at 221 nA are 3.094 uA
     block, share, channel = channel_ua({"opamp_ua": 24.3, "bias_ua": 2.1, "ibias_ua": 1.0, "boost_ua": 15.2})
     assert block == pytest.approx(3.86)
     assert share == pytest.approx(24.3 + 1.93)
-    assert channel == pytest.approx(2 * 26.23 + 3.8 + 3.094)
+    assert channel == pytest.approx(2 * 26.23 + 4.08 + 3.094)
 
 
 def test_channel_supply_estimate_under_the_limit():

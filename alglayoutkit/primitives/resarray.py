@@ -61,6 +61,9 @@ class ResArray(Cell):
     l: float = SEGMENT_L
     segments: int = UNIT_SEGMENTS
     kit: str = "sky130A"
+    # the units' names left to right, r0 to r(N-1) unless given, and whether their ends are ports
+    order: tuple[str, ...] = ()
+    labelled: bool = True
 
     def __post_init__(self):
         quote(self.name)
@@ -71,6 +74,10 @@ class ResArray(Cell):
                 raise LayoutError(f"{field}: {value!r} must be a positive whole number")
         if positive("w", self.w) < UNIT_W:
             raise LayoutError(f"w: {self.w} um is below {UNIT_W} um")
+        if self.order and (len(self.order) != self.units or len(set(self.order)) != self.units):
+            raise LayoutError(f"order: {len(self.order)} names for {self.units} units, or a name repeats")
+        for name in self.order:
+            quote(name)
         self.segment = Resistor(self.w, self.l, self.kit)
         self.pitch = self.w + RES_SPACING
 
@@ -83,7 +90,8 @@ class ResArray(Cell):
 
     @property
     def row(self) -> list[str]:
-        return [f"{DUMMY}0"] + [f"r{i}" for i in range(self.units)] + [f"{DUMMY}1"]
+        units = list(self.order) or [f"r{i}" for i in range(self.units)]
+        return [f"{DUMMY}0"] + units + [f"{DUMMY}1"]
 
     @property
     def unit_ohm(self) -> float:
@@ -142,7 +150,8 @@ class ResArray(Cell):
             last = self.pad(self.segment_x(position, self.segments - 1), self.ends(self.segments - 1)[1])
             for terminal, pad in (("a", first), ("b", last)):
                 s.paint("m1", pad)
-                s.label(f"{unit}_{terminal}", "m1", pad)
+                if self.labelled:
+                    s.label(f"{unit}_{terminal}", "m1", pad)
 
         s.comment("p-tap ring on vss")
         outer = self.ring_outer()

@@ -329,10 +329,10 @@ def measured(values: Path) -> dict[str, tuple[tuple[float, str], tuple[float, st
     return found
 
 
-# the rest of the channel's supply: the DAC from the Budgets section at ff_85 with low
-# resistors, and 14 switches at the clock current of the extracted tgate at ff_85
-# (benches/primitives/tgate_clock.sp, held by tests/test_tgate_clock.py)
-DAC_UA = 3.8
+# the rest of the channel's supply at ff_85: the extracted trim DAC's worst code
+# (benches/trimdac/dnl.sp, held by tests/test_trimdac.py), and 14 switches at the clock
+# current of the extracted tgate (benches/primitives/tgate_clock.sp, held by tests/test_tgate_clock.py)
+DAC_UA = 4.08
 SWITCHES = 14
 CLOCK_NA_PER_SWITCH = 221.0
 CLOCKS_UA = SWITCHES * CLOCK_NA_PER_SWITCH / 1e3
@@ -487,7 +487,8 @@ def report(design: Design, targets: Targets, rows: dict[str, tuple[float, str]],
             "The supply currents come from the same run's loop-gain bench, where the op-amp and the bias block "
             "have supplies of their own. The whole bias block is the bench's, which feeds A1's bias, with A2's "
             f"bias added and the phi3 boost for {PHI3_DUTY:.0%} of the cycle. One op-amp's share adds half the "
-            f"block, and the channel is two shares, the DAC's {DAC_UA:g} uA and the clock inverters of "
+            f"block, and the channel is two shares, the extracted trim DAC's {DAC_UA:g} uA at its worst code at ff_85 "
+            "and the clock inverters of "
             f"{SWITCHES} switches at {CLOCK_NA_PER_SWITCH:g} nA each ({CLOCKS_UA:.2f} uA, the extracted `tgate` "
             f"at ff_85), against the specification's {CHANNEL_LIMIT_UA:g} uA. The clock figure of ff_85 stands "
             "at every corner, and the switch draws less elsewhere (104 nA at tt_27).",

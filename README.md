@@ -28,6 +28,8 @@ which is the primitives' sign-off.
 
 A guard ring is signed off inside every cell it surrounds, where LVS sees its ports with the cell's devices, and `make check-rings` proves it closed. A ring alone holds no device for LVS to match, so it is not a signed-off cell: the standalone `guardring` is built only as an input of the ring check.
 
+The trim DAC (`alglayoutkit/blocks/trimdac.py`) is a 6-bit R-2R ladder of the `resarray` units with its leg switches, laid out in its guard rings, and the first cell of `signoff/channel.toml`, which CI runs. Its DNL rows are measured on the extraction there, and every other row of the channel waits in `signoff/pending` for the channel ([doc/trimdac.md](doc/trimdac.md)).
+
 `make signoff-opamp` runs `signoff run signoff/opamp.toml`, which CI also runs. At commit 3a27f1f its last line read
 
     SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals
@@ -63,10 +65,10 @@ Every tool in the table but the Python packages is on the machine, so nothing st
 |---|---|
 | `alglayoutkit/` | `tcl.py` (Magic Tcl writer), `devices.py` (generator calls), `place.py` (rows of transistor fingers), `cell.py`, `netlist.py`, `cli.py` |
 | `alglayoutkit/primitives/` | one module a primitive |
-| `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp and the bias block with their layouts, and the floorplan they share (`floorplan.py`) |
+| `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp, the bias block and the trim DAC with their layouts, and the floorplan they share (`floorplan.py`) |
 | `alglayoutkit/sizing/` | gm/ID tables of the kit's transistors and their generator, and the op-amp's sizing |
 | `alglayoutkit/checks/` | our own layout checks: `units.py` (flat extraction of a built cell and its unit capacitors), `fets.py` (its transistors), `centroid.py`, `dummies.py`, `rings.py` |
-| `benches/primitives/`, `benches/opamp/` | ngspice decks of the primitive and op-amp rows |
+| `benches/primitives/`, `benches/opamp/`, `benches/trimdac/` | ngspice decks of the primitive, op-amp and trim DAC rows, and the DAC's post script |
 | `signoff/` | configurations, the copied locks and `pending` |
 | `tests/` | pytest, with our own layout variants in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design notes and `design_review.rst` |
