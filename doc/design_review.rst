@@ -19,22 +19,22 @@ Findings of the first review
      - The low-pass stage inverts, so a non-inverting CDS gives a channel gain of -1 (slope -1 in the sweep, the search runs to code 0).
      - serious
      - Both stages invert about vcm, so ``vout = vin`` and the trim adds ``+(Ct/C2)(vdac - vcm)``.
-     - Not built yet: the sweep bench and the sign test of the discrete-time model (``release3:sweep``, ``release3:cds_sclp``).
+     - Not built yet: the sweep bench and the sign test of the discrete-time model (``release3:sweep``, ``release3:cds_sclp``, ``channel:spec:gain_error``).
    * - 2
      - A comparator search ends 0 to 1 LSB off, and 6 to 7 cycles a bit leave part of the previous trial, so the residual reaches -2.6 mV against the 2 mV row.
      - serious
      - Threshold half an LSB up, 8 cycles a bit and 6 more at the end, baselines at codes 42.3 and 20.7.
-     - Not built yet: the search pytest against the behavioural model and the trim bench (``release3:trimsearch``, ``channel:*``).
+     - Not built yet: the search pytest against the behavioural model and the trim bench (``release3:trimsearch``, ``channel:spec:*``).
    * - 3
      - A1's reset was in no budget. At 16 uA it leaves 14 mV of a 0.5 V step, so gain error and linearity both fail.
      - serious
      - Reset from the rise of phi3 to the fall of phi1e (about 250 ns), at least 5 V/us, residual under 0.2 % of the step.
-     - Partly. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` (at most 1 mV) at the 11 op-amp corners on the extracted op-amp, bias block and switch, with ``vcds`` and ``o1`` precharged in phi3: at worst -0.63 mV at ss_85, and -0.76 mV at ff_27_slowpassives in the crossings (``doc/opamp.md``, ``reports/crossings.md``). The sweep bench is not built (``channel:*``).
+     - Partly. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` (at most 1 mV) at the 11 op-amp corners on the extracted op-amp, bias block and switch, with ``vcds`` and ``o1`` precharged in phi3: at worst -0.63 mV at ss_85, and -0.76 mV at ff_27_slowpassives in the crossings (``doc/opamp.md``, ``reports/crossings.md``). The sweep bench is not built (``channel:spec:*``).
    * - 4
      - A2 with a feedback factor of 1/3 does not settle to 0.05 % in the transfer phase.
      - serious
      - Cr across C4 in the transfer raises the feedback factor to about 0.6, both op-amps at 4.5 MHz or more.
-     - Partly. The loop-gain rows hold at the 11 op-amp corners on the extraction, with a unity-gain frequency of 4.67 MHz at least (ss_0) and a phase margin of 60.4 degrees at least (ff_0), and ``signoff run signoff/opamp.toml`` ends on SIGNOFF PASS (``doc/opamp.md``). The sweep is not built (``channel:*``).
+     - Partly. The loop-gain rows hold at the 11 op-amp corners on the extraction, with a unity-gain frequency of 4.67 MHz at least (ss_0) and a phase margin of 60.4 degrees at least (ff_0), and ``signoff run signoff/opamp.toml`` ends on SIGNOFF PASS (``doc/opamp.md``). The sweep is not built (``channel:spec:*``).
    * - 5
      - With C3 reset to vcm, A1's offset and flicker noise reach the output at gain one.
      - moderate
@@ -49,12 +49,12 @@ Findings of the first review
      - trnoise needs a step no coarser than Ron times C, which would push CI far past its time.
      - serious
      - The rate is measured with the noise bench's own step on the schematic and again on the extraction, and cycle counts are fixed after that.
-     - Partly: ``reports/cpu.md`` records each CI part. The noise bench does not exist yet (``release3:noise_sizing_check``, ``channel:*``).
+     - Partly: ``reports/cpu.md`` records each CI part. The noise bench does not exist yet (``release3:noise_sizing_check``, ``channel:spec:*``).
    * - 8
      - The supply bench at mid-scale used the DAC's lightest code, and the worst corner reached about 79 uA.
      - moderate
      - One ``opamp`` cell for A1 and A2, 500 kohm DAC units, a 2 uA bias, the worse of the trim codes.
-     - Not built yet: the supply bench (``channel:*``, ``channel_full:*``). The op-amp benches' supply currents give an estimate of 76.7 uA at ff_85 against the 80 uA row (``reports/opamp_sizing.md``), with the clock current measured on the extracted switch (third reading, finding 1).
+     - Not built yet: the supply bench (``channel:spec:supply_current``, ``channel_full:*``). The op-amp benches' supply currents give an estimate of 76.96 uA at ff_85 against the 80 uA row (``reports/opamp_sizing.md``), with the clock current measured on the extracted switch (third reading, finding 1) and the DAC's worst code, 4.08 uA, on the extracted trim DAC (``doc/trimdac.md``). The DAC units are 500 kohm.
    * - 9
      - With the ladder across the supply, the largest nulled baseline falls to 43.4 mV at 1.62 V, and the trimmed output moves with the supply.
      - moderate
@@ -131,17 +131,17 @@ After the op-amp and the bias block landed as schematics, the remaining plan was
      - The channel supply at ff_85 comes to 79.6 uA against the 80 uA row, with 2.2 uA for the switches' clock inverters where we counted 1 uA.
      - serious
      - At least 3 uA out at ff_85 before the op-amp and bias are drawn, from the replica's standing copy and the cascode-bias branches, and the clock current measured on the extracted switch.
-     - The extracted ``tgate`` draws 221 nA from its clock inverters at ff_85 and 104 nA at tt_27 (``benches/primitives/tgate_clock.sp``), within 1 % and 16 % of a C V f hand figure once the leakage is taken off (``tests/test_tgate_clock.py``, ``doc/tgate.md``). Nearly half the ff_85 figure is leakage, so 14 switches take 3.1 uA, not 2.2. The cascode-bias branches went to an eighth of the unit current, the bias core to a quarter of the op-amps' current and the replica's standing copy and reference to a quarter, which took 4.4 uA out at ff_85 with the unity-gain frequency at ss_0 and the phase margin higher than before. ``reports/opamp_sizing.md`` gives 76.7 uA at ff_85, which ``tests/test_opamp_sizing.py`` holds under 77 uA (``doc/opamp.md``, Supply).
+     - The extracted ``tgate`` draws 221 nA from its clock inverters at ff_85 and 104 nA at tt_27 (``benches/primitives/tgate_clock.sp``), within 1 % and 16 % of a C V f hand figure once the leakage is taken off (``tests/test_tgate_clock.py``, ``doc/tgate.md``). Nearly half the ff_85 figure is leakage, so 14 switches take 3.1 uA, not 2.2. The cascode-bias branches went to an eighth of the unit current, the bias core to a quarter of the op-amps' current and the replica's standing copy and reference to a quarter, which took 4.4 uA out at ff_85 with the unity-gain frequency at ss_0 and the phase margin higher than before. ``reports/opamp_sizing.md`` gives 76.96 uA at ff_85, with the extracted trim DAC's 4.08 uA in place of the plan's 3.8 uA, which ``tests/test_opamp_sizing.py`` holds under 77 uA (``doc/opamp.md``, Supply).
    * - 2
      - A stripped channel ran at 1.5 to 2.2 CPU-seconds per simulated microsecond, so the channel benches would not fit CI on two cores.
      - serious
      - The rate is measured on a deck with the real op-amps, bias, switches and d_cosim, the master clock stays digital, and the sweep's steps take 10 cycles.
-     - Not built yet: the channel deck (``channel:*``). ``reports/cpu.md`` holds the CI parts of today.
+     - Not built yet: the channel deck (``channel:spec:*``). ``reports/cpu.md`` holds the CI parts of today.
    * - 3
      - A2 settles behind A1 in the transfer, 0.074 % left at ss_0 against the 0.02 % that each was given.
      - moderate
      - The budget counts the cascade, and a channel run of the reset and transfer with the real switches at ss_0 comes early.
-     - Not built yet (``release3:cds_sclp``, ``channel:*``).
+     - Not built yet (``release3:cds_sclp``, ``channel:spec:*``).
    * - 4
      - The reference-side NMOS cascode m3 sits at the edge of saturation at ss_0 (55 mV across it, vdsat 65 mV), which also gives the 41.8 dB PSRR at ff_85 and 1.62 V.
      - serious

@@ -30,7 +30,7 @@ def test_a_block_placing_arrays_is_listed(monkeypatch, capsys):
 
 def test_signed_off_cells_are_the_configurations(root, capsys):
     drawn = []
-    for name in ("primitives", "opamp"):
+    for name in ("primitives", "opamp", "channel"):
         config = tomllib.loads((root / "signoff" / f"{name}.toml").read_text())
         blank = {cell["name"] for cell in config.get("cell", []) if cell.get("layout") == ""}
         drawn += [cell for cell in config["library"]["cells"] if cell not in blank and cell not in drawn]

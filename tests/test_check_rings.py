@@ -280,5 +280,5 @@ def test_built_rings_pass(root):
 
     specs = [spec for spec in map(ring_spec, CELLS) if spec]
     assert [spec.split(":")[0] for spec in specs] == [
-        "guardring", "tgate_ring", "caparray_cds_ring", "diffpair_id_ring", "diffpair_cc_ring", "opamp", "bias"]
+        "guardring", "tgate_ring", "caparray_cds_ring", "diffpair_id_ring", "diffpair_cc_ring", "opamp", "bias", "trimdac"]
     assert main(["--build", str(root / "build")] + specs) == 0

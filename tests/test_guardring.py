@@ -80,7 +80,7 @@ def test_cli_lists_the_rings(capsys):
     assert main(["--list-rings"]) == 0
     assert capsys.readouterr().out.split() == [
         "guardring:p=vsub,n=vnw", "tgate_ring:p=vss,n=vnw", "caparray_cds_ring:p=vsub,n=vnw",
-        "diffpair_id_ring:p=vss,n=vnw", "diffpair_cc_ring:p=vss,n=vnw", "opamp:p=vss,n=vdd", "bias:p=vss,n=vdd",
+        "diffpair_id_ring:p=vss,n=vnw", "diffpair_cc_ring:p=vss,n=vnw", "opamp:p=vss,n=vdd", "bias:p=vss,n=vdd", "trimdac:p=vss,n=vdd",
     ]
 
 

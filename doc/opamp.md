@@ -159,24 +159,24 @@ The stack from `d1` down to the tail node holds about 0.45 V at the corners at 1
 
 ## Supply
 
-`reports/opamp_sizing.md` gives each corner's supply current of the op-amp and of the whole bias block, one op-amp's share, and an estimate of the channel. The loop-gain bench prints the op-amp's current, the bias block's with A1's bias current in it, that bias current, and what the block draws more with its boost on. The channel is two op-amps, the bias block with A2's bias current added and the boost for the 5 % of the cycle that phi3 takes, the DAC's 3.8 uA from the Budgets section, and 14 switches at the 221 nA that the extracted `tgate` draws from its clock inverters at ff_85 ([tgate.md](tgate.md)).
+`reports/opamp_sizing.md` gives each corner's supply current of the op-amp and of the whole bias block, one op-amp's share, and an estimate of the channel. The loop-gain bench prints the op-amp's current, the bias block's with A1's bias current in it, that bias current, and what the block draws more with its boost on. The channel is two op-amps, the bias block with A2's bias current added and the boost for the 5 % of the cycle that phi3 takes, the extracted trim DAC's worst code at ff_85, 4.08 uA ([trimdac.md](trimdac.md)), and 14 switches at the 221 nA that the extracted `tgate` draws from its clock inverters at ff_85 ([tgate.md](tgate.md)).
 
 | item at ff_85 | before the third reading's repairs (uA) | now (uA) |
 |---|---|---|
 | two op-amps | 65.2 | 64.3 |
 | bias block with both bias currents and the boost | 9.0 | 5.5 |
-| DAC, worst code | 3.8 | 3.8 |
+| DAC, worst code | 3.8 | 4.1 |
 | clock inverters of 14 switches | 1.0 | 3.1 |
-| channel | 79.0 | 76.7 |
+| channel | 79.0 | 77.0 |
 
-The first column is from the sizing report of commit 0f44ba9 (the run at e51b6a7), and the second from the report regenerated from the run at 3a27f1f, with the op-amp, the bias block and the switch extracted. Four changes took 4.4 uA out of the op-amps and the bias block at ff_85. On the schematic of commit ca16676, before the layout, the unity-gain frequency at ss_0 went from 4.57 to 4.81 MHz with them and the least phase margin from 58.9 to 63.3 degrees:
+The first column is from the sizing report of commit 0f44ba9 (the run at e51b6a7), where the DAC stood at the Budgets section's 3.8 uA, and the second from the report regenerated from the run at 7b90717, with the op-amp, the bias block, the switch and the trim DAC extracted. Four changes took 4.4 uA out of the op-amps and the bias block at ff_85. On the schematic of commit ca16676, before the layout, the unity-gain frequency at ss_0 went from 4.57 to 4.81 MHz with them and the least phase margin from 58.9 to 63.3 degrees:
 
 - the cascode-bias branches carry an eighth of the unit current instead of a quarter (0.7 uA for two op-amps);
 - the bias core runs at a quarter of the op-amps' current, with each output four repeats of the core's PMOS (2.2 uA);
 - the replica's standing copy carries a quarter of the unit current instead of all of it, and its reference a quarter instead of half (1.4 uA together);
 - the resistor was set to 60 um, which gives the op-amp 0.80 uA of bias current at ss_0 against 0.81 uA before. The mirror's change alone raised the unity-gain frequency at ss_0.
 
-Since then the bias block's layout took the boost from fifteen units to twelve and its start-up pull-up from five devices to one, which nearly cancel at ff_85 (0.2 uA less in the boost, 0.16 uA more in the pull-up). The clock current was counted at 1 uA before it was measured. At ff_85 nearly half of the 221 nA is leakage of the inverters' off devices, which does not fall with the clock rate. `tests/test_opamp_sizing.py` holds the estimate at ff_85 under 77 uA, and the channel's own supply bench decides.
+Since then the bias block's layout took the boost from fifteen units to twelve and its start-up pull-up from five devices to one, which nearly cancel at ff_85 (0.2 uA less in the boost, 0.16 uA more in the pull-up). The clock current was counted at 1 uA before it was measured. At ff_85 nearly half of the 221 nA is leakage of the inverters' off devices, which does not fall with the clock rate. `tests/test_opamp_sizing.py` holds the estimate at ff_85 under 77 uA. It reads 76.96 uA, 0.04 uA under, since the measured DAC took 0.28 uA more than the plan's figure, and the channel's own supply bench decides.
 
 ## Comparisons
 

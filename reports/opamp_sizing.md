@@ -35,7 +35,7 @@
 
 Targets the sizing misses: second-stage gm 0.2195 mS, under the target of 0.3 mS.
 
-The rows below are the extremes of `signoff run signoff/opamp.toml` at commit 3a27f1f, over the 11 corners or the 40 mismatch samples at tt_27, with the op-amp, the bias block and the switch extracted.
+The rows below are the extremes of `signoff run signoff/opamp.toml` at commit 7b90717, over the 11 corners or the 40 mismatch samples at tt_27, with the op-amp, the bias block and the switch extracted.
 
 | row | least | where | greatest | where | limit |
 |---|---|---|---|---|---|
@@ -48,21 +48,21 @@ The rows below are the extremes of `signoff run signoff/opamp.toml` at commit 3a
 | `replica_level` | 25.12 | fs_0 | 29.15 | sf_85 | 0 to 50 mV (ours) |
 | `reset_residual` | -0.6256 | ss_85 | 0.0131 | ff_0 | -1 to 1 mV (ours) |
 
-The supply currents come from the same run's loop-gain bench, where the op-amp and the bias block have supplies of their own. The whole bias block is the bench's, which feeds A1's bias, with A2's bias added and the phi3 boost for 5% of the cycle. One op-amp's share adds half the block, and the channel is two shares, the DAC's 3.8 uA and the clock inverters of 14 switches at 221 nA each (3.09 uA, the extracted `tgate` at ff_85), against the specification's 80 uA. The clock figure of ff_85 stands at every corner, and the switch draws less elsewhere (104 nA at tt_27).
+The supply currents come from the same run's loop-gain bench, where the op-amp and the bias block have supplies of their own. The whole bias block is the bench's, which feeds A1's bias, with A2's bias added and the phi3 boost for 5% of the cycle. One op-amp's share adds half the block, and the channel is two shares, the extracted trim DAC's 4.08 uA at its worst code at ff_85 and the clock inverters of 14 switches at 221 nA each (3.09 uA, the extracted `tgate` at ff_85), against the specification's 80 uA. The clock figure of ff_85 stands at every corner, and the switch draws less elsewhere (104 nA at tt_27).
 
 | corner | op-amp (uA) | bias block (uA) | one op-amp's share (uA) | channel (uA) |
 |---|---|---|---|---|
-| ff_0 | 24.6 | 4.13 | 26.7 | 60.3 |
-| ff_85 | 32.1 | 5.52 | 34.9 | 76.7 |
-| fs_0 | 20.7 | 3.50 | 22.5 | 51.8 |
-| fs_85 | 27.1 | 4.67 | 29.4 | 65.7 |
-| sf_0 | 20.8 | 3.46 | 22.5 | 51.9 |
-| sf_85 | 27.2 | 4.63 | 29.5 | 65.9 |
-| ss_0 | 17.9 | 3.00 | 19.4 | 45.7 |
-| ss_85 | 23.5 | 4.01 | 25.5 | 57.8 |
-| tt_0 | 20.8 | 3.48 | 22.5 | 51.9 |
-| tt_27 | 22.7 | 3.85 | 24.7 | 56.2 |
-| tt_85 | 27.1 | 4.65 | 29.5 | 65.8 |
+| ff_0 | 24.6 | 4.13 | 26.7 | 60.6 |
+| ff_85 | 32.1 | 5.52 | 34.9 | 77.0 |
+| fs_0 | 20.7 | 3.50 | 22.5 | 52.1 |
+| fs_85 | 27.1 | 4.67 | 29.4 | 66.0 |
+| sf_0 | 20.8 | 3.46 | 22.5 | 52.2 |
+| sf_85 | 27.2 | 4.63 | 29.5 | 66.2 |
+| ss_0 | 17.9 | 3.00 | 19.4 | 46.0 |
+| ss_85 | 23.5 | 4.01 | 25.5 | 58.1 |
+| tt_0 | 20.8 | 3.48 | 22.5 | 52.2 |
+| tt_27 | 22.7 | 3.85 | 24.7 | 56.5 |
+| tt_85 | 27.1 | 4.65 | 29.5 | 66.1 |
 
 The loop gain on the extraction, from the same run, beside the schematic's from `signoff sim signoff/opamp.toml loopgain --schematic` on the same commit. The extraction adds 25.3 fF of wiring on `o1`, 71.0 fF of wiring on `nz`, 118.7 fF of wiring on `out`.
 
