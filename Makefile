@@ -11,6 +11,8 @@ ARRAYS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-arrays)
 SWITCHES := $(shell $(PYTHON_BASE) -m alglayoutkit --list-switches)
 FETS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-fets)
 ROWS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-rows)
+RESISTORS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-resistors)
+LADDERS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-ladders)
 RINGS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-rings)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alglayoutkit -name '*.py')
@@ -41,20 +43,24 @@ build/gds/%.gds: build/mag/%.tcl
 
 layouts: $(GDS) $(CELLS:%=build/spice/%.spice)
 
-# own checks on the built arrays, switches and transistor rows, from Magic's flat extraction (unit.txt is its last file)
+# own checks on the built arrays, switches, transistor rows and resistor rows, from Magic's flat extraction (unit.txt is its last file)
 build/checks/%/unit.txt: build/gds/%.gds | install
 	$(PY) -m alglayoutkit.checks.units $< build/checks/$*
 
 checks: check-centroid check-dummies check-rings
 
-check-centroid: $(ARRAYS:%=build/checks/%/unit.txt) $(FETS:%=build/checks/%/unit.txt)
-	arrays=0; $(PY) -m alglayoutkit.checks.centroid --build build $(ARRAYS) || arrays=1; \
-	$(PY) -m alglayoutkit.checks.centroid --build build --kind fets $(FETS) && exit $$arrays
+check-centroid: $(ARRAYS:%=build/checks/%/unit.txt) $(FETS:%=build/checks/%/unit.txt) $(LADDERS:%=build/checks/%/unit.txt)
+	status=0; $(PY) -m alglayoutkit.checks.centroid --build build $(ARRAYS) || status=1; \
+	$(PY) -m alglayoutkit.checks.centroid --build build --kind fets $(FETS) || status=1; \
+	$(PY) -m alglayoutkit.checks.centroid --build build --kind resistors $(LADDERS) || status=1; \
+	exit $$status
 
-check-dummies: $(ARRAYS:%=build/checks/%/unit.txt) $(SWITCHES:%=build/checks/%/unit.txt) $(ROWS:%=build/checks/%/unit.txt)
+check-dummies: $(ARRAYS:%=build/checks/%/unit.txt) $(SWITCHES:%=build/checks/%/unit.txt) $(ROWS:%=build/checks/%/unit.txt) \
+		$(RESISTORS:%=build/checks/%/unit.txt)
 	status=0; $(PY) -m alglayoutkit.checks.dummies --build build --dummy-net vss $(ARRAYS) || status=1; \
 	$(PY) -m alglayoutkit.checks.dummies --build build --kind switch $(SWITCHES) || status=1; \
 	$(PY) -m alglayoutkit.checks.dummies --build build --kind fets $(ROWS) || status=1; \
+	$(PY) -m alglayoutkit.checks.dummies --build build --kind resistors $(RESISTORS) || status=1; \
 	exit $$status
 
 # each guard ring closed, from the GDS

@@ -13,7 +13,7 @@ from .primitives.caparray import CapArray, caparray_cds, caparray_lp
 from .primitives.diffpair import DiffPair, diffpair_cc, diffpair_id
 from .primitives.guardring import GuardRing, Ringed, guardring
 from .primitives.mirror import Mirror, mirror_n, mirror_p
-from .primitives.resarray import resarray
+from .primitives.resarray import ResArray, resarray
 from .primitives.tgate import Tgate, tgate
 from .tcl import LayoutError
 
@@ -72,6 +72,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--list-rings", action="store_true", help="print each ringed cell with its rings' nets")
     parser.add_argument("--list-fets", action="store_true", help="print the cells of matched transistor rows")
     parser.add_argument("--list-rows", action="store_true", help="print every cell of transistor rows with dummies")
+    parser.add_argument("--list-resistors", action="store_true", help="print every cell of resistor rows with dummies")
+    parser.add_argument("--list-ladders", action="store_true", help="print the cells of resistors matched about one centroid")
     args = parser.parse_args(argv)
 
     if args.list:
@@ -91,6 +93,12 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     if args.list_rows:
         print(" ".join(holding((DiffPair, Mirror, OpAmp, Bias, TrimDac))))
+        return 0
+    if args.list_resistors:
+        print(" ".join(holding((ResArray, Bias))))
+        return 0
+    if args.list_ladders:
+        print(" ".join(holding(TrimDac)))
         return 0
     if args.list_rings:
         print(" ".join(spec for spec in map(ring_spec, CELLS) if spec))

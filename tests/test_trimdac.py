@@ -243,3 +243,12 @@ def test_cli_lists_the_dac_for_the_row_checks(capsys):
     assert "trimdac" in capsys.readouterr().out.split()
     assert cli.main(["--list-fets"]) == 0
     assert "trimdac" not in capsys.readouterr().out.split()
+
+
+def test_cli_lists_the_dac_for_the_resistor_checks(capsys):
+    from alglayoutkit import cli
+
+    assert cli.main(["--list-resistors"]) == 0
+    assert capsys.readouterr().out.split() == ["resarray", "bias", "trimdac"]
+    assert cli.main(["--list-ladders"]) == 0
+    assert capsys.readouterr().out.split() == ["trimdac"]

@@ -82,6 +82,9 @@ class TrimDac(Drawn, Block):
         found += [("snt", n_sw, "xt", "vdd", "vss", "vss")]
         return found
 
+    def parts(self):
+        return [self, self.plan.array]
+
     def netlist(self) -> Netlist:
         n = Netlist(self.name, self.ports)
         ends = {unit: (first, last) for unit, first, last in self.units()}

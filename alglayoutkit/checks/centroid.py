@@ -1,4 +1,4 @@
-"""Centroid coincidence of the unit groups of a built capacitor array, and of the devices of a transistor cell."""
+"""Centroid coincidence of the unit groups of a built capacitor array, of the devices of a transistor cell, and of the resistors of a ladder."""
 
 from __future__ import annotations
 
@@ -10,7 +10,9 @@ from pathlib import Path
 
 from . import CheckError, run_cells
 from .fets import Fet, read_fets
+from .resistors import Segment, read_segments, resistors, terminals
 from .units import Unit, read_units
+from ..primitives.resarray import UNIT_SEGMENTS
 
 LIMIT_UM = 0.05
 DUMMIES = "dummies"
@@ -130,11 +132,62 @@ def judge_fets(cell: str, found: list[DeviceCentroid], limit_um: float = LIMIT_U
     return passed, lines
 
 
+@dataclass(frozen=True)
+class ResistorCentroid:
+    name: str
+    segments: int
+    l: float
+    offset_um: float
+
+
+def resistor_offsets(chains: list[list[Segment]]) -> list[ResistorCentroid]:
+    """Distance of each resistor's centroid from that of all live segments of its model and length.
+
+    A resistor is the segments in series between two nets; dummies are left out. A resistor
+    of one unit (its segments side by side) has no centroid to place, so it counts in the
+    centroid of its size but is not judged, as a device of one finger is not.
+    """
+    sizes: dict[tuple[str, float], list[list[Segment]]] = {}
+    for chain in chains:
+        for size in {(s.model, s.l) for s in chain}:
+            sizes.setdefault(size, []).append([s for s in chain if (s.model, s.l) == size])
+    found = []
+    for (model, l), members in sizes.items():
+        every = [s for chain in members for s in chain]
+        centre_x, centre_y = segment_centre(every)
+        for chain in members:
+            if len(chain) <= UNIT_SEGMENTS:
+                continue
+            x, y = segment_centre(chain)
+            ends = terminals(chain)
+            name = "/".join(ends) if ends else f"loop at x {chain[0].x:.3f} um"
+            found.append(ResistorCentroid(name, len(chain), l, math.hypot(x - centre_x, y - centre_y)))
+    return sorted(found, key=lambda r: (r.name, r.l))
+
+
+def segment_centre(segments: list[Segment]) -> tuple[float, float]:
+    return (sum(s.x for s in segments) / len(segments), sum(s.y for s in segments) / len(segments))
+
+
+def judge_resistors(cell: str, found: list[ResistorCentroid], limit_um: float = LIMIT_UM) -> tuple[bool, list[str]]:
+    if not found:
+        raise CheckError(f"the layout holds no resistor of more than {UNIT_SEGMENTS} segments")
+    lines = []
+    for r in found:
+        lines.append(f"centroid {cell} res {r.name}: {r.segments} segments of l {r.l:g} um, "
+                     f"{r.offset_um:.3f} um from the centroid of the segments of that length")
+    far = max(found, key=lambda r: r.offset_um)
+    passed = far.offset_um <= limit_um
+    verdict = "PASS" if passed else "FAIL"
+    lines.append(f"check-centroid: {verdict} {cell}, worst res {far.name} at {far.offset_um:.3f} um (limit {limit_um} um)")
+    return passed, lines
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="check-centroid")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", default="build", type=Path)
-    parser.add_argument("--kind", choices=("array", "fets"), default="array")
+    parser.add_argument("--kind", choices=("array", "fets", "resistors"), default="array")
     args = parser.parse_args(argv)
 
     def judge_cell(cell: str) -> tuple[bool, list[str]]:
@@ -142,6 +195,8 @@ def main(argv: list[str] | None = None) -> int:
         if args.kind == "fets":
             fets, _ = read_fets(folder, cell, role="cell")
             return judge_fets(cell, fet_offsets(fets))
+        if args.kind == "resistors":
+            return judge_resistors(cell, resistor_offsets(resistors(read_segments(folder, cell))))
         units, _ = read_units(folder, cell)
         return judge(cell, offsets(units))
 

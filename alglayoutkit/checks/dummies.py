@@ -1,4 +1,4 @@
-"""Dummies of a built cell: the full ring of a capacitor array, both sides of a switch, and both ends of every row of transistor fingers."""
+"""Dummies of a built cell: the full ring of a capacitor array, both sides of a switch, and both ends of every row of transistor fingers or resistor segments."""
 
 from __future__ import annotations
 
@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import CheckError, run_cells
 from .fets import Fet, read_fets
+from .resistors import Segment, Segments, read_segments
 from .units import Unit, read_units
 
 # units and fingers are placed on the 5 nm grid, so a site's or a row's centres agree far closer than this
@@ -194,6 +195,45 @@ def fet_faults(fets: list[Fet], ports: set[str]) -> tuple[str, list[str]]:
     return summary, found
 
 
+def segment_rows(segments: list[Segment]) -> list[list[Segment]]:
+    """Segments whose points agree in y, bottom to top, each row left to right."""
+    rows: list[list[Segment]] = []
+    for segment in sorted(segments, key=lambda s: (s.y, s.x)):
+        if rows and segment.y - rows[-1][0].y <= SITE_TOLERANCE_UM:
+            rows[-1].append(segment)
+        else:
+            rows.append([segment])
+    return rows
+
+
+def resistor_faults(extracted: Segments) -> tuple[str, list[str]]:
+    """A summary line and one line for each fault of the dummies at the ends of the resistor rows."""
+    rows = segment_rows(extracted.segments)
+    found = []
+    for body in sorted({s.body for s in extracted.segments}):
+        if body not in extracted.ports:
+            found.append(f"the substrate net {body} of the resistors is not a port of the cell")
+    for number, row in enumerate(rows):
+        where = f"resistor row {number} (y {row[0].y:.3f} um)"
+        ends = [("left end", row[0]), ("right end", row[-1])] if len(row) > 1 else [("only segment", row[0])]
+        for end, segment in ends:
+            if not segment.dummy:
+                found.append(f"{where}: the {end} at x {segment.x:.3f} um is no dummy: ends {segment.a} "
+                                    f"and {segment.b}, substrate {segment.body}")
+        for segment in row:
+            if segment.shorted and not segment.dummy:
+                found.append(f"{where}: the segment at x {segment.x:.3f} um is shorted on {segment.a}, "
+                                    f"not a dummy on its substrate {segment.body}")
+        sizes = sorted({(s.model, s.l) for s in row})
+        if len(sizes) > 1:
+            found.append(f"{where}: the segments are of {len(sizes)} sizes, "
+                                + ", ".join(f"{model} of l {l:g} um" for model, l in sizes))
+    dummies = sum(1 for s in extracted.segments if s.dummy)
+    summary = "; ".join(f"resistor row {n}: {len(r)} segments at y {r[0].y:.3f} um" for n, r in enumerate(rows))
+    summary += f"; {dummies} dumm{'y' if dummies == 1 else 'ies'}"
+    return summary, found
+
+
 def verdict(cell: str, summary: str, found: list[str]) -> tuple[bool, list[str]]:
     lines = [f"dummies {cell}: {summary}"] + [f"dummies {cell}: {line}" for line in found]
     state = "FAIL" if found else "PASS"
@@ -213,7 +253,7 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="check-dummies")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", default="build", type=Path)
-    parser.add_argument("--kind", choices=("array", "switch", "fets"), default="array")
+    parser.add_argument("--kind", choices=("array", "switch", "fets", "resistors"), default="array")
     parser.add_argument("--dummy-net", default="vss", help="the net of an array's dummies")
     args = parser.parse_args(argv)
 
@@ -223,6 +263,8 @@ def main(argv: list[str] | None = None) -> int:
             return judge_switch(cell, *read_fets(folder, cell))
         if args.kind == "fets":
             return judge_fets(cell, *read_fets(folder, cell, role="cell"))
+        if args.kind == "resistors":
+            return verdict(cell, *resistor_faults(read_segments(folder, cell)))
         units, ports = read_units(folder, cell)
         return judge(cell, units, ports, args.dummy_net)
 

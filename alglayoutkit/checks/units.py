@@ -60,7 +60,10 @@ class Unit:
 
 @dataclass(frozen=True)
 class Device:
-    """One extracted device: lower-left point, size, body and terminal nets in Magic's order."""
+    """One extracted device: lower-left point, size, body and terminal nets in Magic's order.
+
+    A resistor has w 0, and its first terminal is its own body region, then its two ends.
+    """
 
     model: str
     x: float
@@ -190,11 +193,13 @@ def _device(words: list[str], where: str, unit_um: float) -> Device:
     while rest and "=" in rest[0]:
         key, _, value = rest.pop(0).partition("=")
         params[key] = value
+    # a resistor's width is in its model name, so Magic gives its length alone
+    sizes = ("l",) if words[1] == "rsubckt" else ("w", "l")
     try:
-        w = int(params["w"]) * unit_um
-        l = int(params["l"]) * unit_um
+        found = {key: int(params[key]) * unit_um for key in sizes}
     except (KeyError, ValueError):
-        raise CheckError(f"{where}: device has no whole w and l") from None
+        raise CheckError(f"{where}: device has no whole {' and '.join(sizes)}") from None
+    w, l = found.get("w", 0.0), found["l"]
     if not rest:
         raise CheckError(f"{where}: device names no body")
     terminals = rest[1:]

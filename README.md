@@ -36,12 +36,12 @@ The trim DAC (`alglayoutkit/blocks/trimdac.py`) is a 6-bit R-2R ladder of the `r
 
 and `make crossings` ended on SIGNOFF PASS for both crossings configurations on the same code. `make test` runs pytest, and `make crossings` runs `signoff/primitives_crossings.toml` and `signoff/opamp_crossings.toml` at the crossing corners outside CI ([reports/crossings.md](reports/crossings.md)).
 
-`make checks` runs our own layout checks on the built cells. The arrays, switches and transistor rows are judged wherever they are drawn, bare, inside their rings, or placed in a block, as the CLI lists them (`--list-arrays`, `--list-switches`, `--list-fets`).
+`make checks` runs our own layout checks on the built cells. The arrays, switches, transistor rows and resistor rows are judged wherever they are drawn, bare, inside their rings, or placed in a block, as the CLI lists them (`--list-arrays`, `--list-switches`, `--list-fets`, `--list-rows`, `--list-resistors`, `--list-ladders`).
 
 | target | passes when |
 |---|---|
-| `make check-centroid` | each group's centroid lies within 0.05 um of the array's, and each transistor device of two fingers or more within 0.05 um of that of all fingers of its kind and size |
-| `make check-dummies` | an array has a full grid with a dummy ring on `vss`, a switch has a shorted dummy of half its width on both sides, gated by the inverse of the switch's gate, and every row of transistor fingers has a dummy tied to its body at each end, of the row's size |
+| `make check-centroid` | each group's centroid lies within 0.05 um of the array's, each transistor device of two fingers or more within 0.05 um of that of all fingers of its kind and size, and each resistor of more than one unit in a ladder within 0.05 um of that of all segments of its length |
+| `make check-dummies` | an array has a full grid with a dummy ring on `vss`, a switch has a shorted dummy of half its width on both sides, gated by the inverse of the switch's gate, every row of transistor fingers has a dummy tied to its body at each end, of the row's size, and every row of resistor segments a dummy with both ends on its substrate net at each end |
 | `make check-rings` | each guard ring's tap, local interconnect and metal1 form closed loops with no gap wider than a 0.17 um contact, every side holds contacts, no other label shares its net, and every device lies inside it |
 
 ## Tools
@@ -67,7 +67,7 @@ Every tool in the table but the Python packages is on the machine, so nothing st
 | `alglayoutkit/primitives/` | one module a primitive |
 | `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp, the bias block and the trim DAC with their layouts, and the floorplan they share (`floorplan.py`) |
 | `alglayoutkit/sizing/` | gm/ID tables of the kit's transistors and their generator, and the op-amp's sizing |
-| `alglayoutkit/checks/` | our own layout checks: `units.py` (flat extraction of a built cell and its unit capacitors), `fets.py` (its transistors), `centroid.py`, `dummies.py`, `rings.py` |
+| `alglayoutkit/checks/` | our own layout checks: `units.py` (flat extraction of a built cell and its unit capacitors), `fets.py` (its transistors), `resistors.py` (its resistor segments), `centroid.py`, `dummies.py`, `rings.py` |
 | `benches/primitives/`, `benches/opamp/`, `benches/trimdac/` | ngspice decks of the primitive, op-amp and trim DAC rows, and the DAC's post script |
 | `signoff/` | configurations, the copied locks and `pending` |
 | `tests/` | pytest, with our own layout variants in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -42,4 +42,12 @@ The worst-code supply current at ff_85, 4.08 uA, stands in the supply table of `
 
 `tests/test_trimdac.py` also holds the post script's arithmetic with a step just inside and just past 0.5 LSB, unequal steps in both orders, a non-monotonic code and missing or garbled tables.
 
-`make check-dummies` judges the switch rows, and `make check-rings` both rings. Neither check reads resistor units, so the units' order and their end dummies are held by the tests on the drawn order and not on the built layout, and `make check-centroid` has no device of more than one finger to judge in the switches. This stands in `signoff/pending` as `tests:trimdac_unit_checks`.
+Our own checks read the DAC's extraction (`alglayoutkit/checks/resistors.py` for its resistor segments):
+
+| check | on the DAC |
+|---|---|
+| `make check-centroid` | each resistor of more than one unit (the six 2R legs and the termination, four segments each, joined where a net meets two segment ends and no other device or port) lies within 0.05 um of the centroid of all live segments of its length; the series units, one unit each, count in that centroid but have none of their own to place |
+| `make check-dummies` | the resistor row has a dummy segment with both ends on its substrate net at each end, and no other shorted segment; every switch row has a dummy tied to its body at each end |
+| `make check-rings` | the p-tap and n-well rings are closed |
+
+The leg switches and buffers are single fingers, so check-centroid has no transistor of its own to place in them. `tests/test_check_resistors.py` runs both checks on the built DAC and on a variant without its right dummy unit (`tests/cases/trimdac_no_end_dummy.tcl`), which fails check-dummies; a leg moved off the middle reads 3.510 um, 1.5 unit pitches of 2.34 um by hand. `tests/faults/dac_leg_off_centre.patch` swaps the LSB leg's second unit with the last series unit, and `signoff run signoff/channel.toml` requires `make check-centroid` to fail on it. The same resistor-row dummy check runs on `resarray` and on the bias block's resistor.
