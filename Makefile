@@ -17,7 +17,7 @@ RINGS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-rings)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alglayoutkit -name '*.py')
 
-.PHONY: all install layouts checks check-centroid check-dummies check-rings signoff signoff-opamp crossings test clean
+.PHONY: all install layouts models checks check-centroid check-dummies check-rings signoff signoff-opamp crossings test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -42,6 +42,17 @@ build/gds/%.gds: build/mag/%.tcl
 	test -s $@
 
 layouts: $(GDS) $(CELLS:%=build/spice/%.spice)
+
+# Verilog for ngspice's d_cosim, compiled by Verilator; each in a folder of its own
+RTL := phasegen trimsearch
+
+build/rtl/%.so: rtl/%.v
+	@mkdir -p build/rtl/$*
+	cp $< build/rtl/$*/
+	cd build/rtl/$* && ngspice vlnggen $*.v >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	cp build/rtl/$*/$*.so $@
+
+models: $(RTL:%=build/rtl/%.so)
 
 # own checks on the built arrays, switches, transistor rows and resistor rows, from Magic's flat extraction (unit.txt is its last file)
 build/checks/%/unit.txt: build/gds/%.gds | install
@@ -78,7 +89,7 @@ crossings: layouts
 	status=0; signoff run signoff/primitives_crossings.toml || status=1; \
 	signoff run signoff/opamp_crossings.toml || status=1; exit $$status
 
-test: install layouts
+test: install layouts models
 	$(PY) -m pytest -q tests
 
 clean:
