@@ -52,7 +52,15 @@ build/rtl/%.so: rtl/%.v
 	cd build/rtl/$* && ngspice vlnggen $*.v >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	cp build/rtl/$*/$*.so $@
 
-models: $(RTL:%=build/rtl/%.so)
+# the second plan review's case 3: both searches and the phases in one model, since two
+# Verilator models in one ngspice process crash it
+build/rtl/trim_msb.so: benches/channel/trim_msb.v $(RTL:%=rtl/%.v)
+	@mkdir -p build/rtl/trim_msb
+	cp $^ build/rtl/trim_msb/
+	cd build/rtl/trim_msb && ngspice vlnggen $(notdir $^) >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	cp build/rtl/trim_msb/trim_msb.so $@
+
+models: $(RTL:%=build/rtl/%.so) build/rtl/trim_msb.so
 
 # own checks on the built arrays, switches, transistor rows and resistor rows, from Magic's flat extraction (unit.txt is its last file)
 build/checks/%/unit.txt: build/gds/%.gds | install

@@ -10,6 +10,8 @@
 // tick 62 .. 77  phi1 (phi1e and rst to 76)
 // tick 78 .. 79  gap
 
+`timescale 1ns / 100ps
+
 module phasegen (
     input  wire clk,
     input  wire reset,

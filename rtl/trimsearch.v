@@ -4,6 +4,8 @@
 // the other bits, then the final code 6 more cycles before done rises, 62 cycles a search.
 // A bit is cleared when the output lies above the threshold, since a higher code raises it.
 
+`timescale 1ns / 100ps
+
 module trimsearch (
     input  wire       phi1,
     input  wire       start,
@@ -13,7 +15,7 @@ module trimsearch (
 );
 
     // the MSB follows a full-scale output: 8 cycles leave 1.95 mV of a 1.4 V start
-    parameter  [4:0] MSB_CYCLES  = 5'd16;
+    parameter integer MSB_CYCLES = 16;
     localparam [4:0] BIT_CYCLES  = 5'd8;
     localparam [4:0] LAST_CYCLES = 5'd6;
 
@@ -34,7 +36,7 @@ module trimsearch (
         if (start) begin
             d           <= 6'b100000;
             trial       <= 6'b100000;
-            wait_cycles <= MSB_CYCLES - 5'd1;
+            wait_cycles <= MSB_CYCLES[4:0] - 5'd1;
             busy        <= 1'b1;
             done        <= 1'b0;
         end else if (busy) begin

@@ -51,11 +51,15 @@ and `make crossings` ended on SIGNOFF PASS for both crossings configurations on 
 | `signoff` | sign-off: DRC in Magic and in KLayout with the kit's deck, LVS with netgen, extraction in Magic, and the specification rows over corners |
 | Magic 8.3 | drawing, through the kit's generators, and the flat extraction that our own checks read |
 | ngspice 45 | benches |
+| Icarus Verilog 13 | the testbenches `rtl/tb_*.v` of the phase generator and the trim search, run in `make test` |
+| Verilator 5 | compiling `rtl/phasegen.v` and `rtl/trimsearch.v` into the shared objects that ngspice's d_cosim loads |
 | Python 3.11 with pytest, numpy and scipy | the library, its sizing code and its tests |
 | klayout (Python package) | reading and flattening the built GDS in our own checks |
 | sky130A in `$PDK_ROOT` | models, Magic technology and generators |
 
 Every tool in the table but the Python packages is on the machine, so nothing stands in for one. pytest, numpy, scipy and the klayout package are fetched from PyPI into `.venv`.
+
+`make models` copies each `rtl/X.v` into `build/rtl/X/` and runs `ngspice vlnggen X.v` there, which calls Verilator and gives `build/rtl/X.so`. A deck loads it with `simulation="$ROOT/build/rtl/X.so"` on its d_cosim model. Two Verilator models in one ngspice process crashed it, so a bench that needs both the phases and the search has one top of its own: `benches/channel/trim_msb.v` is built with both modules into `build/rtl/trim_msb.so`. The shared objects are built, never committed.
 
 `signoff` is the project's sign-off and is a tool the project needs on the machine. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
