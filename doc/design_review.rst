@@ -101,7 +101,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - From a 1.4 V output the low-pass stage still carries 1.95 mV after the MSB's 8 cycles, so the MSB is cleared and the search ends at code 31, -2.66 mV.
      - holds in the model
      - The MSB gets 16 cycles. The trim bench starts one search from vin = 1.4 V with a baseline whose ideal code is near 32.5.
-     - ``benches/review/trim_msb.py`` in ``tests/test_review_cases.py`` (code 31 and -2.66 mV with 8 cycles, code 33 and +0.86 mV with 16). The search itself is not built (``tests:review2_trim_msb_settling``).
+     - ``benches/review/trim_msb.py`` in ``tests/test_review_cases.py`` (code 31 and -2.66 mV with 8 cycles, code 33 and +0.86 mV with 16). ``rtl/trimsearch.v`` runs through d_cosim in ``benches/channel/trim_msb.sp`` against a first-order model of the low-pass stage and the extracted trim DAC, and ends on the same codes at tt_27, +0.85 mV with 16 MSB cycles and -2.65 mV with 8 (``tests/test_trim_msb.py``). The channel's own trim bench with this third search is not built yet (``tests:review2_trim_msb_settling``).
    * - 4
      - No bench ramps vdd from 0 V, so a dead start-up circuit in ``bias`` would pass every row.
      - holds by reading the plan
