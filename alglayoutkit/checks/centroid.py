@@ -51,8 +51,17 @@ def offsets(units: list[Unit]) -> list[GroupCentroid]:
     return sorted(found, key=lambda g: (g.name == DUMMIES, g.name))
 
 
-def worst(found: list[GroupCentroid]) -> GroupCentroid:
+def worst(found: list) -> GroupCentroid:
+    """The group, device or resistor farthest from its centroid."""
     return max(found, key=lambda g: g.offset_um)
+
+
+def closing(cell: str, found: list, lines: list[str], limit_um: float, kind: str = "") -> tuple[bool, list[str]]:
+    far = worst(found)
+    passed = far.offset_um <= limit_um
+    verdict = "PASS" if passed else "FAIL"
+    lines.append(f"check-centroid: {verdict} {cell}, worst {kind}{far.name} at {far.offset_um:.3f} um (limit {limit_um} um)")
+    return passed, lines
 
 
 def judge(cell: str, found: list[GroupCentroid], limit_um: float = LIMIT_UM) -> tuple[bool, list[str]]:
@@ -60,11 +69,7 @@ def judge(cell: str, found: list[GroupCentroid], limit_um: float = LIMIT_UM) -> 
     for g in found:
         count = f"{g.units} unit{'s' if g.units > 1 else ''}"
         lines.append(f"centroid {cell} {g.name}: {count}, {g.cap_ff:.1f} fF, {g.offset_um:.3f} um from the array's centroid")
-    far = worst(found)
-    passed = far.offset_um <= limit_um
-    verdict = "PASS" if passed else "FAIL"
-    lines.append(f"check-centroid: {verdict} {cell}, worst {far.name} at {far.offset_um:.3f} um (limit {limit_um} um)")
-    return passed, lines
+    return closing(cell, found, lines, limit_um)
 
 
 @dataclass(frozen=True)
@@ -125,11 +130,7 @@ def judge_fets(cell: str, found: list[DeviceCentroid], limit_um: float = LIMIT_U
     for d in found:
         lines.append(f"centroid {cell} {d.name}: {d.fingers} fingers, {d.w:g} um wide at l {d.l:g} um, "
                      f"{d.offset_um:.3f} um from the centroid of the {d.kind}fet fingers of that size")
-    far = max(found, key=lambda d: d.offset_um)
-    passed = far.offset_um <= limit_um
-    verdict = "PASS" if passed else "FAIL"
-    lines.append(f"check-centroid: {verdict} {cell}, worst {far.name} at {far.offset_um:.3f} um (limit {limit_um} um)")
-    return passed, lines
+    return closing(cell, found, lines, limit_um)
 
 
 @dataclass(frozen=True)
@@ -176,11 +177,7 @@ def judge_resistors(cell: str, found: list[ResistorCentroid], limit_um: float = 
     for r in found:
         lines.append(f"centroid {cell} res {r.name}: {r.segments} segments of l {r.l:g} um, "
                      f"{r.offset_um:.3f} um from the centroid of the segments of that length")
-    far = max(found, key=lambda r: r.offset_um)
-    passed = far.offset_um <= limit_um
-    verdict = "PASS" if passed else "FAIL"
-    lines.append(f"check-centroid: {verdict} {cell}, worst res {far.name} at {far.offset_um:.3f} um (limit {limit_um} um)")
-    return passed, lines
+    return closing(cell, found, lines, limit_um, "res ")
 
 
 def main(argv: list[str] | None = None) -> int:

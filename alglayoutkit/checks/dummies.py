@@ -219,15 +219,15 @@ def resistor_faults(extracted: Segments) -> tuple[str, list[str]]:
         for end, segment in ends:
             if not segment.dummy:
                 found.append(f"{where}: the {end} at x {segment.x:.3f} um is no dummy: ends {segment.a} "
-                                    f"and {segment.b}, substrate {segment.body}")
+                             f"and {segment.b}, substrate {segment.body}")
         for segment in row:
             if segment.shorted and not segment.dummy:
                 found.append(f"{where}: the segment at x {segment.x:.3f} um is shorted on {segment.a}, "
-                                    f"not a dummy on its substrate {segment.body}")
+                             f"not a dummy on its substrate {segment.body}")
         sizes = sorted({(s.model, s.l) for s in row})
         if len(sizes) > 1:
             found.append(f"{where}: the segments are of {len(sizes)} sizes, "
-                                + ", ".join(f"{model} of l {l:g} um" for model, l in sizes))
+                         + ", ".join(f"{model} of l {l:g} um" for model, l in sizes))
     dummies = sum(1 for s in extracted.segments if s.dummy)
     summary = "; ".join(f"resistor row {n}: {len(r)} segments at y {r[0].y:.3f} um" for n, r in enumerate(rows))
     summary += f"; {dummies} dumm{'y' if dummies == 1 else 'ies'}"
