@@ -1,0 +1,66 @@
+import math
+import re
+
+import pytest
+
+from conftest import ROOT, signoff_sim
+
+CONFIG = "signoff/channel.toml"
+BENCH = "rate"
+PHASES = {"phi1": 200, "phi1e": 187.5, "phi2": 700, "phi2e": 687.5, "phi3": 50, "rst": 250}
+VIN = 1.2
+
+
+def printed_once(log: str, names) -> dict[str, float]:
+    """Each name's value from the ngspice log, printed exactly once as a finite number."""
+    figures = {}
+    for name in names:
+        printed = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+        if len(printed) != 1:
+            raise ValueError(f"{name} printed {len(printed)} times")
+        value = float(printed[0])
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {printed[0]}")
+        figures[name] = value
+    return figures
+
+
+def test_rate_of_a_working_channel():
+    _, printed = signoff_sim(CONFIG, BENCH, "--corner", "tt_27")
+    folder = ROOT / "build" / "signoff" / "channel.sim.rate" / "spec" / BENCH / "tt_27"
+    assert "opamp, extracted by Magic" in (folder / "cells.spice").read_text()
+    log = (folder / "run.log").read_text()
+
+    # the rate, from the CPU time that the deck read back
+    names = ["cpu_s", "cpu_s_per_us", "simulated_us", "analog_clock", "phi1_period_min_ns", "phi1_period_max_ns",
+             "vout_error_mv", "vout_change_mv", "vcds_step_v"]
+    names += [f"{phase}_{what}" for phase in PHASES for what in ("cycles", "width_ns")]
+    figures = printed_once(log, names)
+    assert figures["cpu_s_per_us"] == pytest.approx(printed["tt_27"]["cpu_s_per_us"], rel=1e-3)
+    assert figures["cpu_s"] > 0
+    assert figures["cpu_s_per_us"] * figures["simulated_us"] == pytest.approx(figures["cpu_s"], rel=1e-3)
+    assert figures["simulated_us"] >= 20
+    assert figures["analog_clock"] == 0
+
+    # every phase ran every cycle at its width, and no clock tick was counted twice
+    for phase, width in PHASES.items():
+        assert figures[f"{phase}_cycles"] == pytest.approx(20, abs=1e-3)
+        assert figures[f"{phase}_width_ns"] == pytest.approx(width, abs=1)
+    assert figures["phi1_period_min_ns"] == pytest.approx(1000, abs=0.1)
+    assert figures["phi1_period_max_ns"] == pytest.approx(1000, abs=0.1)
+
+    # the channel settled near vin, with vcds stepping by vcm - vin
+    assert abs(figures["vout_error_mv"]) < 5
+    assert abs(figures["vout_change_mv"]) < 0.5
+    assert figures["vcds_step_v"] == pytest.approx(0.9 - VIN, abs=3e-3)
+
+
+@pytest.mark.parametrize("log,message", [
+    ("cpu_s_per_us = 1.9\n", "cpu_s printed 0 times"),
+    ("cpu_s = 39\ncpu_s = 40\ncpu_s_per_us = 1.9\n", "cpu_s printed 2 times"),
+    ("cpu_s = nan\ncpu_s_per_us = 1.9\n", "cpu_s = nan"),
+])
+def test_missing_repeated_or_garbled_figure_fails(log, message):
+    with pytest.raises(ValueError, match=message):
+        printed_once(log, ["cpu_s", "cpu_s_per_us"])
+    assert printed_once("cpu_s = 39\ncpu_s_per_us = 1.9\n", ["cpu_s", "cpu_s_per_us"]) == {"cpu_s": 39, "cpu_s_per_us": 1.9}

@@ -12,3 +12,23 @@ CPU and wall time of each part of `.ci/run`, which writes this table to `build/r
 | signoff opamp | 482.9 | 88.0 |
 
 The whole run took about 19 CPU-minutes, against the 120 CPU-minutes that CI may take on two cores. The op-amp's sign-off now runs its rows on the extracted op-amp, bias block and switch, over 11 corners, 40 samples and both planted faults, and DRC, LVS and extraction of the three cells. The test part runs the primitive and op-amp benches, 40 mismatch samples of the loop gain on the schematic, and the extraction of the test variants. The channel benches, which take most of the budget, are not built yet.
+
+## Channel rate
+
+`benches/channel/rate.sp` runs the correlated double sampler and the low-pass stage as the signal path wires them, with both op-amps, the bias block, the 14 `tgate` switches, `caparray_cds` and `caparray_lp`. `rtl/phasegen.v` makes the phases through d_cosim, `vin` is held at 1.2 V, Ct's bottom plate switches to a fixed `vdac` of 0.9 V, and `vout` drives 5 pF. C1's and Ct's bottom plates return to `vcm`, and Cr is dumped, while `rst` is high. The 80 MHz master clock is a d_osc, or with `analog_clock = 1` a pulse source through an adc_bridge. Each run is 20 us at tt_27 on one thread with KLU, and `tstep` (the longest step) is 2 ns unless the deck column says otherwise. The deck reads the CPU time of its own ngspice process from the kernel before and after the transient, because ngspice 45's rusage times are wall-clock times in this build, and a reading it cannot take fails the run.
+
+| deck | clock | netlists | simulated us | time points | CPU s | CPU s per us |
+|---|---|---|---|---|---|---|
+| `rate.sp` | d_osc | extracted | 20 | 12974 | 39.5 (37.4 to 47.3 in six runs) | 1.98 (1.87 to 2.37) |
+| `rate.sp` | pulse and adc_bridge | extracted | 20 | 41174 | 120.2 | 6.01 |
+| `rate.sp` | d_osc | schematic | 20 | 13402 | 31.7 | 1.58 |
+| `rate.sp` | pulse and adc_bridge | schematic | 20 | 41451 | 98.6 | 4.93 |
+| `rate.sp`, `tstep` 5 ns | d_osc | extracted | 20 | 7476 | 27.3 | 1.37 |
+| `rate.sp`, `tstep` 10 ns | d_osc | extracted | 20 | 5881 | 25.9 | 1.29, phases wrong |
+| `rate.sp`, `tstep` 1 ns | d_osc | extracted | 15.99, stopped | | | |
+
+Every figure comes from `signoff sim signoff/channel.toml rate --corner tt_27`, with `--schematic`, `--at analog_clock=1` or `--at tstep=...` where the row needs it, on commit 08bea1f with uncommitted changes (the deck and its bench entry). Two of the six runs of the first row are `tests/test_channel_rate.py`. Other engineers' ngspice jobs ran on the machine meanwhile, at a one-minute load average of 0.4 to 1.3 on its 8 cores, and the same run of 12974 points took 37.4 to 47.3 CPU seconds.
+
+In every run but the last two, each phase ran 20 cycles at its width, every period of `phi1` was 1000 ns, and `vout` at the end of `phi1` moved by at most 0.11 mV over the last cycle and stood 0.45 to 0.53 mV above `vin` on the extraction (2.0 to 2.2 mV on the schematic). At a 10 ns step the phase generator counted some clock edges twice, so a period read 987.5 ns and the phases had slipped by about 9 ticks at the end. At 1 ns the transient stopped on "Timestep too small" at 15.9948 us, where `rst` and `phi1e` fall. Runs by hand of the schematic stopped at the same time, also with Gear integration and with trtol at 7.
+
+With the clock in the digital domain the channel runs at about 2 CPU seconds per simulated microsecond on the extraction at a 2 ns step, twice the 1 CPU second that the CI budget assumes. The channel benches budgeted at 63 CPU-minutes would then need about 125, and CI would come to about 170 CPU-minutes against its 120. An analog clock costs three times as much again, and even a 5 ns step (1.37) does not reach the budget.
