@@ -30,6 +30,8 @@ A guard ring is signed off inside every cell it surrounds, where LVS sees its po
 
 The trim DAC (`alglayoutkit/blocks/trimdac.py`) is a 6-bit R-2R ladder of the `resarray` units with its leg switches, laid out in its guard rings, and the first cell of `signoff/channel.toml`, which CI runs. Its DNL rows are measured on the extraction there, and every other row of the channel waits in `signoff/pending` for the channel ([doc/trimdac.md](doc/trimdac.md)).
 
+The channel's digital parts are Verilog and are not drawn. `rtl/phasegen.v` makes the three phases, their early copies and A1's reset from the 80 MHz master clock, and `benches/channel/gap.sp` runs it through d_cosim into the extracted switches, where the least gap between phases is held to 10 ns by the row `phase_gap` of `signoff/channel.toml` ([doc/phasegen.md](doc/phasegen.md)). `rtl/trimsearch.v` is the binary trim search ([doc/trimsearch.md](doc/trimsearch.md)). Both have Icarus testbenches in `make test`.
+
 `make signoff-opamp` runs `signoff run signoff/opamp.toml`, which CI also runs. At commit 3a27f1f its last line read
 
     SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals
@@ -73,6 +75,8 @@ Every tool in the table but the Python packages is on the machine, so nothing st
 | `alglayoutkit/sizing/` | gm/ID tables of the kit's transistors and their generator, and the op-amp's sizing |
 | `alglayoutkit/checks/` | our own layout checks: `units.py` (flat extraction of a built cell and its unit capacitors), `fets.py` (its transistors), `resistors.py` (its resistor segments), `centroid.py`, `dummies.py`, `rings.py` |
 | `benches/primitives/`, `benches/opamp/`, `benches/trimdac/` | ngspice decks of the primitive, op-amp and trim DAC rows, and the DAC's post script |
+| `benches/channel/` | decks of the channel's parts so far: the phase gap, the trim search from a full-scale output with its Verilog top, and the simulation rate |
+| `rtl/` | the phase generator and the trim search in Verilog, with their Icarus testbenches |
 | `signoff/` | configurations, the copied locks and `pending` |
 | `tests/` | pytest, with our own layout variants in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design notes and `design_review.rst` |
