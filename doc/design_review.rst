@@ -136,7 +136,7 @@ After the op-amp and the bias block landed as schematics, the remaining plan was
      - A stripped channel ran at 1.5 to 2.2 CPU-seconds per simulated microsecond, so the channel benches would not fit CI on two cores.
      - serious
      - The rate is measured on a deck with the real op-amps, bias, switches and d_cosim, the master clock stays digital, and the sweep's steps take 10 cycles.
-     - ``benches/channel/rate.sp`` runs both op-amps, the bias block, 14 switches, both capacitor arrays and the phase generator through d_cosim with the master clock as a d_osc. On the extraction at tt_27 and a 2 ns step it reads about 2 CPU-seconds per simulated microsecond, and 6 with the clock as an analog pulse (``reports/cpu.md``). The finding holds: the channel benches would need about 125 CPU-minutes against the 63 budgeted, and their steps and cycle counts are not fixed yet (``ci:channel_rate``).
+     - ``benches/channel/rate.sp`` runs both op-amps, the bias block, 14 switches, both capacitor arrays and the phase generator through d_cosim with the master clock as a d_osc. On the extraction at tt_27 and a 2 ns step it reads about 2 CPU-seconds per simulated microsecond, and 6 with the clock as an analog pulse (``reports/cpu.md``). The finding holds: the channel benches would need about 125 CPU-minutes against the 63 budgeted, and their steps and cycle counts are not fixed yet (``tests:channel_rate``).
    * - 3
      - A2 settles behind A1 in the transfer, 0.074 % left at ss_0 against the 0.02 % that each was given.
      - moderate

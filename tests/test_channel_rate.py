@@ -25,18 +25,23 @@ def printed_once(log: str, names) -> dict[str, float]:
     return figures
 
 
-def test_rate_of_a_working_channel():
+@pytest.fixture(scope="module")
+def run():
+    """Figures printed by signoff, and those read from the run's own log, at tt_27 on the extraction."""
     _, printed = signoff_sim(CONFIG, BENCH, "--corner", "tt_27")
     folder = ROOT / "build" / "signoff" / "channel.sim.rate" / "spec" / BENCH / "tt_27"
     assert "opamp, extracted by Magic" in (folder / "cells.spice").read_text()
-    log = (folder / "run.log").read_text()
-
-    # the rate, from the CPU time that the deck read back
     names = ["cpu_s", "cpu_s_per_us", "simulated_us", "analog_clock", "phi1_period_min_ns", "phi1_period_max_ns",
              "vout_error_mv", "vout_change_mv", "vcds_step_v"]
     names += [f"{phase}_{what}" for phase in PHASES for what in ("cycles", "width_ns")]
-    figures = printed_once(log, names)
-    assert figures["cpu_s_per_us"] == pytest.approx(printed["tt_27"]["cpu_s_per_us"], rel=1e-3)
+    return printed["tt_27"], printed_once((folder / "run.log").read_text(), names)
+
+
+def test_rate_of_a_working_channel(run):
+    printed, figures = run
+
+    # the rate, from the CPU time that the deck read back
+    assert figures["cpu_s_per_us"] == pytest.approx(printed["cpu_s_per_us"], rel=1e-3)
     assert figures["cpu_s"] > 0
     assert figures["cpu_s_per_us"] * figures["simulated_us"] == pytest.approx(figures["cpu_s"], rel=1e-3)
     assert figures["simulated_us"] >= 20
@@ -53,6 +58,12 @@ def test_rate_of_a_working_channel():
     assert abs(figures["vout_error_mv"]) < 5
     assert abs(figures["vout_change_mv"]) < 0.5
     assert figures["vcds_step_v"] == pytest.approx(0.9 - VIN, abs=3e-3)
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as tests:channel_rate")
+def test_rate_fits_the_ci_budget(run):
+    # the CI budget's 1 CPU second per simulated microsecond
+    assert run[1]["cpu_s_per_us"] <= 1.0
 
 
 @pytest.mark.parametrize("log,message", [
