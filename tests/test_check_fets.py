@@ -80,9 +80,15 @@ def test_passives_of_a_cell_are_passed_over(folder):
     path.write_text(path.read_text() + PASSIVE)
     fets, _ = read_fets(folder, "cell", role="cell")
     assert [f.kind for f in fets] == ["n", "p"]
-    # a switch holds none, and the resistor's line, with no w, cannot even be read as a transistor
+    # a switch holds none
+    for line, model in zip(PASSIVE.splitlines(True), ("cap_mim_m3_1", "res_xhigh_po_0p69")):
+        path.write_text(EXT + line)
+        with pytest.raises(CheckError, match=f"{model} is not a transistor of the switch"):
+            read_fets(folder, "cell")
+
+
+def test_transistor_without_its_width_fails(folder):
+    path = folder / "cell.ext"
+    path.write_text(path.read_text().replace(" w=", " width=", 1))
     with pytest.raises(CheckError, match="device has no whole w and l"):
-        read_fets(folder, "cell")
-    path.write_text(EXT + PASSIVE.splitlines(True)[0])
-    with pytest.raises(CheckError, match="cap_mim_m3_1 is not a transistor of the switch"):
         read_fets(folder, "cell")

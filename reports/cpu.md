@@ -27,7 +27,7 @@ The whole run took about 19 CPU-minutes, against the 120 CPU-minutes that CI may
 | `rate.sp`, `tstep` 10 ns | d_osc | extracted | 20 | 5881 | 25.9 | 1.29, phases wrong |
 | `rate.sp`, `tstep` 1 ns | d_osc | extracted | 15.99, stopped | | | |
 
-Every figure comes from `signoff sim signoff/channel.toml rate --corner tt_27`, with `--schematic`, `--at analog_clock=1` or `--at tstep=...` where the row needs it, on commit 08bea1f with uncommitted changes (the deck and its bench entry). Two of the six runs of the first row are `tests/test_channel_rate.py`. Other engineers' ngspice jobs ran on the machine meanwhile, at a one-minute load average of 0.4 to 1.3 on its 8 cores, and the same run of 12974 points took 37.4 to 47.3 CPU seconds.
+Every figure comes from `signoff sim signoff/channel.toml rate --corner tt_27`, with `--schematic`, `--at analog_clock=1` or `--at tstep=...` where the row needs it, on commit 08bea1f with uncommitted changes (the deck and its bench entry). Two of the six runs of the first row are `tests/test_channel_rate.py`. The same test in the CI run on a clean clone of commit 1e14750 read 2.17 CPU seconds per microsecond over the same 12974 points. Other engineers' ngspice jobs ran on the machine meanwhile, at a one-minute load average of 0.4 to 1.3 on its 8 cores, and the same run of 12974 points took 37.4 to 47.3 CPU seconds.
 
 In every run but the last two, each phase ran 20 cycles at its width, every period of `phi1` was 1000 ns, and `vout` at the end of `phi1` moved by at most 0.11 mV over the last cycle and stood 0.45 to 0.53 mV above `vin` on the extraction (2.0 to 2.2 mV on the schematic). At a 10 ns step the phase generator counted some clock edges twice, so a period read 987.5 ns and the phases had slipped by about 9 ticks at the end. At 1 ns the transient stopped on "Timestep too small" at 15.9948 us, where `rst` and `phi1e` fall. Runs by hand of the schematic stopped at the same time, also with Gear integration and with trtol at 7.
 
