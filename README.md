@@ -20,7 +20,7 @@ The op-amp of A1 and A2 (`alglayoutkit/blocks/opamp.py`) and the constant-gm bia
     make
     make test
 
-`make` installs what is missing into a project environment (`.venv`), builds every layout and netlist from source into `build/`, and runs `signoff run signoff/primitives.toml`, ending on its verdict. At commit d7ea515 that last line read
+`make` installs what is missing into a project environment (`.venv`), builds every layout and netlist from source into `build/`, and runs `signoff run signoff/primitives.toml`, ending on its verdict. In the CI run on a clean clone of commit 3a31f25 that last line read
 
     SIGNOFF PASS primitives: 6 passed; not applicable: lef, rebuilt, goals
 
@@ -28,15 +28,19 @@ which is the primitives' sign-off.
 
 A guard ring is signed off inside every cell it surrounds, where LVS sees its ports with the cell's devices, and `make check-rings` proves it closed. A ring alone holds no device for LVS to match, so it is not a signed-off cell: the standalone `guardring` is built only as an input of the ring check.
 
-The trim DAC (`alglayoutkit/blocks/trimdac.py`) is a 6-bit R-2R ladder of the `resarray` units with its leg switches, laid out in its guard rings, and the first cell of `signoff/channel.toml`, which CI runs. Its DNL rows are measured on the extraction there, and every other row of the channel waits in `signoff/pending` for the channel ([doc/trimdac.md](doc/trimdac.md)).
+The trim DAC (`alglayoutkit/blocks/trimdac.py`) is a 6-bit R-2R ladder of the `resarray` units with its leg switches, laid out in its guard rings, and the first cell of `signoff/channel.toml`, which CI runs. Its DNL rows are measured on the extraction there, and every other row of the channel waits in `signoff/pending` for the channel ([doc/trimdac.md](doc/trimdac.md)). In the CI run at 3a31f25 `signoff run signoff/channel.toml` ended on
+
+    SIGNOFF OPEN channel (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
+
+with every open item on `signoff/pending`.
 
 The channel's digital parts are Verilog and are not drawn. `rtl/phasegen.v` makes the three phases, their early copies and A1's reset from the 80 MHz master clock, and `benches/channel/gap.sp` runs it through d_cosim into the extracted switches, where the least gap between phases is held to 10 ns by the row `phase_gap` of `signoff/channel.toml` ([doc/phasegen.md](doc/phasegen.md)). `rtl/trimsearch.v` is the binary trim search ([doc/trimsearch.md](doc/trimsearch.md)). Both have Icarus testbenches in `make test`.
 
-`make signoff-opamp` runs `signoff run signoff/opamp.toml`, which CI also runs. At commit 3a27f1f its last line read
+`make signoff-opamp` runs `signoff run signoff/opamp.toml`, which CI also runs. In the same CI run its last line read
 
     SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals
 
-and `make crossings` ended on SIGNOFF PASS for both crossings configurations on the same code. `make test` runs pytest, and `make crossings` runs `signoff/primitives_crossings.toml` and `signoff/opamp_crossings.toml` at the crossing corners outside CI ([reports/crossings.md](reports/crossings.md)).
+and `make crossings` ended on SIGNOFF PASS for both crossings configurations at commit 3a27f1f. `make test` runs pytest, and `make crossings` runs `signoff/primitives_crossings.toml` and `signoff/opamp_crossings.toml` at the crossing corners outside CI ([reports/crossings.md](reports/crossings.md)).
 
 `make checks` runs our own layout checks on the built cells. The arrays, switches, transistor rows and resistor rows are judged wherever they are drawn, bare, inside their rings, or placed in a block, as the CLI lists them (`--list-arrays`, `--list-switches`, `--list-fets`, `--list-rows`, `--list-resistors`, `--list-ladders`).
 
