@@ -1,4 +1,5 @@
 import csv
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -50,6 +51,20 @@ def signoff_sim(config: str, bench: str, *options: str, misses: bool = False) ->
         if match:
             printed[match.group(1)] = {k: figure(v) for k, v in re.findall(r"(\w+)=(\S+?)(?:,|$)", match.group(2))}
     return rows, printed
+
+
+def printed_once(log: str, names) -> dict[str, float]:
+    """Each name's value from an ngspice log, printed exactly once as a finite number."""
+    figures = {}
+    for name in names:
+        printed = re.findall(rf"^{name} = (.*)$", log, re.M)
+        if len(printed) != 1:
+            raise ValueError(f"{name} printed {len(printed)} times")
+        value = float(printed[0])
+        if not math.isfinite(value):
+            raise ValueError(f"{name} = {printed[0]}")
+        figures[name] = value
+    return figures
 
 
 def figure(text: str):

@@ -1,28 +1,12 @@
-import math
-import re
 
 import pytest
 
-from conftest import ROOT, signoff_sim
+from conftest import ROOT, printed_once, signoff_sim
 
 CONFIG = "signoff/channel.toml"
 BENCH = "rate"
 PHASES = {"phi1": 200, "phi1e": 187.5, "phi2": 700, "phi2e": 687.5, "phi3": 50, "rst": 250}
 VIN = 1.2
-
-
-def printed_once(log: str, names) -> dict[str, float]:
-    """Each name's value from the ngspice log, printed exactly once as a finite number."""
-    figures = {}
-    for name in names:
-        printed = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
-        if len(printed) != 1:
-            raise ValueError(f"{name} printed {len(printed)} times")
-        value = float(printed[0])
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {printed[0]}")
-        figures[name] = value
-    return figures
 
 
 @pytest.fixture(scope="module")

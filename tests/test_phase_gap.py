@@ -1,10 +1,9 @@
-import math
 import re
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, built, signoff_sim
+from conftest import ROOT, built, printed_once, signoff_sim
 
 CONFIG = "signoff/channel.toml"
 BENCH = "gap"
@@ -25,17 +24,8 @@ WINDOW_NS = 1.0
 
 
 def gap_figures(log: str) -> dict[str, float]:
-    """The bench's gaps from its ngspice log, each printed once as a finite number."""
-    figures = {}
-    for name in NAMES:
-        printed = re.findall(rf"^{name} = (.*)$", log, re.M)
-        if len(printed) != 1:
-            raise ValueError(f"{name} printed {len(printed)} times")
-        value = float(printed[0])
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {printed[0]}")
-        figures[name] = value
-    return figures
+    """The bench's gaps from its ngspice log."""
+    return printed_once(log, NAMES)
 
 
 def variant(name: str, edits: dict[str, str]) -> str:

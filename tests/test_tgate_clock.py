@@ -1,4 +1,3 @@
-import math
 import re
 from pathlib import Path
 from typing import NamedTuple
@@ -6,7 +5,7 @@ from typing import NamedTuple
 import pytest
 
 from alglayoutkit.sizing.opamp import CLOCK_NA_PER_SWITCH, COX_F_UM2
-from conftest import ROOT, built, signoff_sim
+from conftest import ROOT, built, printed_once, signoff_sim
 
 CONFIG = "signoff/primitives.toml"
 BENCH = "tgate_clock"
@@ -55,17 +54,8 @@ def hand_nanoamps() -> float:
 
 
 def clock_figures(log: str) -> dict[str, float]:
-    """The bench's figures from its ngspice log, each printed once as a finite number."""
-    figures = {}
-    for name in NAMES:
-        printed = re.findall(rf"^{name} = (.*)$", log, re.M)
-        if len(printed) != 1:
-            raise ValueError(f"{name} printed {len(printed)} times")
-        value = float(printed[0])
-        if not math.isfinite(value):
-            raise ValueError(f"{name} = {printed[0]}")
-        figures[name] = value
-    return figures
+    """The bench's figures from its ngspice log."""
+    return printed_once(log, NAMES)
 
 
 def devices(netlist: str) -> list[tuple]:
