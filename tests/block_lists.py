@@ -1,6 +1,10 @@
 """The drawn transistors of a block's floorplan and the transistors of its netlist, as comparable lists."""
 
 import re
+from collections import Counter
+
+from alglayoutkit.checks.fets import PASSIVES
+from alglayoutkit.checks.units import read_ext, read_unit
 
 
 def fingers(plan):
@@ -27,3 +31,12 @@ def netlist_fets(text):
 def placed(script):
     """Instance names of a layout script."""
     return re.findall(r"^\s*identify (\S+)$", script, re.M)
+
+
+def extracted_devices(build, cell):
+    """Transistor count, the kit's passives by model, and ports of a cell that the extraction fixture extracted."""
+    folder = build / "checks" / cell
+    extraction = read_ext(folder / f"{cell}.ext", read_unit(folder / "unit.txt"))
+    fets = sum("fet" in d.model for d in extraction.devices)
+    passives = Counter(d.model for d in extraction.devices if d.model in PASSIVES)
+    return fets, passives, extraction.ports

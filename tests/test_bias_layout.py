@@ -1,10 +1,7 @@
 import re
 
 from alglayoutkit.blocks.bias import BiasSizes, bias
-from alglayoutkit.checks.fets import PASSIVES
-from alglayoutkit.checks.units import extract, read_ext, read_unit
-from block_lists import fingers, netlist_fets, placed
-from conftest import built
+from block_lists import extracted_devices, fingers, netlist_fets, placed
 
 
 def test_every_netlist_device_is_drawn_once():
@@ -36,11 +33,9 @@ def test_ratios_of_the_drawn_rows():
     assert sizes == {(z.replica_unit.w, z.replica_unit.l)}
 
 
-def test_extraction_holds_the_drawn_devices(tmp_path):
-    extract(built("bias"), tmp_path)
-    extraction = read_ext(tmp_path / "bias.ext", read_unit(tmp_path / "unit.txt"), PASSIVES)
+def test_extraction_holds_the_drawn_devices(extraction):
+    fets, passives, ports = extracted_devices(extraction("bias"), "bias")
     drawn, dummies = fingers(bias().plan)
-    assert len([d for d in extraction.devices if "fet" in d.model]) == len(drawn) + len(dummies)
-    text = (tmp_path / "bias.ext").read_text()
-    assert len(re.findall(r"^device \S+ sky130_fd_pr__res_xhigh_po_0p69 ", text, re.M)) == BiasSizes().resistor_segments + 2
-    assert set(bias().ports) <= extraction.ports
+    assert fets == len(drawn) + len(dummies)
+    assert passives == {"sky130_fd_pr__res_xhigh_po_0p69": BiasSizes().resistor_segments + 2}
+    assert set(bias().ports) <= ports

@@ -4,13 +4,11 @@ import subprocess
 import pytest
 
 from alglayoutkit.blocks.opamp import OpAmpSizes, opamp
-from alglayoutkit.checks.fets import PASSIVES
-from alglayoutkit.checks.units import read_ext, read_unit
 from alglayoutkit.sizing.opamp import (LOOP_CORNERS, SizingError, extracted_miller_ff, loop_gain, read_figures,
                                        wiring_ff)
 from block_lists import fingers as drawn_fingers
-from block_lists import netlist_fets, placed
-from conftest import ROOT, built, signoff_sim
+from block_lists import extracted_devices, netlist_fets, placed
+from conftest import ROOT, signoff_sim
 
 CONFIG = "signoff/opamp.toml"
 LOOP_LOG = "dc_gain_db = 112.5\nugf_hz              =  4.591e+06\nphase_margin_deg = 69.5\n"
@@ -54,18 +52,12 @@ def test_drawn_widths_add_up_to_the_sizes():
     assert total("m11") == pytest.approx(z.sink_units * z.unit.w)
 
 
-def test_extraction_holds_the_drawn_devices(tmp_path):
-    from alglayoutkit.checks.units import extract
-
-    extract(built("opamp"), tmp_path)
-    extraction = read_ext(tmp_path / "opamp.ext", read_unit(tmp_path / "unit.txt"), PASSIVES)
-    models = [d.model for d in extraction.devices if "fet" in d.model]
+def test_extraction_holds_the_drawn_devices(extraction):
+    fets, passives, ports = extracted_devices(extraction("opamp"), "opamp")
     drawn, dummies = fingers()
-    assert len(models) == len(drawn) + len(dummies)
-    text = (tmp_path / "opamp.ext").read_text()
-    assert len(re.findall(r"^device \S+ sky130_fd_pr__cap_mim_m3_1 ", text, re.M)) == 1
-    assert len(re.findall(r"^device \S+ sky130_fd_pr__res_xhigh_po_0p69 ", text, re.M)) == 1
-    assert {"vdd", "vss", "inp", "inn", "out", "o1", "ibias"} <= extraction.ports
+    assert fets == len(drawn) + len(dummies)
+    assert passives == {"sky130_fd_pr__cap_mim_m3_1": 1, "sky130_fd_pr__res_xhigh_po_0p69": 1}
+    assert {"vdd", "vss", "inp", "inn", "out", "o1", "ibias"} <= ports
 
 
 @pytest.fixture(scope="module")

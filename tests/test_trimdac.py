@@ -7,12 +7,10 @@ import numpy as np
 import pytest
 
 from alglayoutkit.blocks.trimdac import BITS, ORDER, trimdac
-from alglayoutkit.checks.fets import PASSIVES
-from alglayoutkit.checks.units import extract, read_ext, read_unit
 from alglayoutkit.primitives.resarray import SEGMENT_L, UNIT_SEGMENTS, UNIT_W
 from alglayoutkit.sizing.opamp import DAC_UA
-from block_lists import fingers, netlist_fets, placed
-from conftest import ROOT, built, signoff_sim
+from block_lists import extracted_devices, fingers, netlist_fets, placed
+from conftest import ROOT, signoff_sim
 
 CONFIG = "signoff/channel.toml"
 CODES = 2 ** BITS
@@ -217,14 +215,12 @@ def test_each_leg_is_centred_in_the_row():
         assert (a + b) / 2 == middle
 
 
-def test_extraction_holds_the_drawn_devices(tmp_path):
-    extract(built("trimdac"), tmp_path)
-    extraction = read_ext(tmp_path / "trimdac.ext", read_unit(tmp_path / "unit.txt"), PASSIVES)
+def test_extraction_holds_the_drawn_devices(extraction):
+    fets, passives, ports = extracted_devices(extraction("trimdac"), "trimdac")
     drawn, dummies = fingers(trimdac().plan)
-    assert len([d for d in extraction.devices if "fet" in d.model]) == len(drawn) + len(dummies)
-    text = (tmp_path / "trimdac.ext").read_text()
-    assert len(re.findall(r"^device \S+ sky130_fd_pr__res_xhigh_po_0p69 ", text, re.M)) == (len(ORDER) + 2) * UNIT_SEGMENTS
-    assert set(trimdac().ports) <= extraction.ports
+    assert fets == len(drawn) + len(dummies)
+    assert passives == {"sky130_fd_pr__res_xhigh_po_0p69": (len(ORDER) + 2) * UNIT_SEGMENTS}
+    assert set(trimdac().ports) <= ports
 
 
 def test_supply_table_counts_the_worst_code_at_ff_85():

@@ -51,7 +51,7 @@ def offsets(units: list[Unit]) -> list[GroupCentroid]:
     return sorted(found, key=lambda g: (g.name == DUMMIES, g.name))
 
 
-def worst(found: list) -> GroupCentroid:
+def worst(found: list):
     """The group, device or resistor farthest from its centroid."""
     return max(found, key=lambda g: g.offset_um)
 

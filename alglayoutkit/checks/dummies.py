@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import CheckError, run_cells
 from .fets import Fet, read_fets
-from .resistors import Segment, Segments, read_segments
+from .resistors import Segments, read_segments
 from .units import Unit, read_units
 
 # units and fingers are placed on the 5 nm grid, so a site's or a row's centres agree far closer than this
@@ -144,19 +144,24 @@ def switch_faults(fets: list[Fet], ports: set[str]) -> tuple[str, list[str]]:
     return summary, found
 
 
+def rows_of(items: list, kind=lambda item: None) -> list[list]:
+    """Items of one kind whose centres agree in y, bottom to top, each row left to right."""
+    rows: list[list] = []
+    for item in sorted(items, key=lambda i: (i.y, i.x)):
+        # rows are kept in order of their lowest centre, so only the last of a kind can take this one
+        row = next((r for r in reversed(rows) if kind(r[0]) == kind(item)), None)
+        if row is None or item.y - row[0].y > SITE_TOLERANCE_UM:
+            rows.append([item])
+        else:
+            row.append(item)
+    for row in rows:
+        row.sort(key=lambda i: i.x)
+    return rows
+
+
 def fet_rows(fets: list[Fet]) -> list[list[Fet]]:
     """Fingers of one kind whose centres agree in y, bottom to top, each row left to right."""
-    rows: list[list[Fet]] = []
-    for fet in sorted(fets, key=lambda f: (f.y, f.x)):
-        # rows are kept in order of their lowest centre, so only the last of a kind can take this one
-        row = next((r for r in reversed(rows) if r[0].kind == fet.kind), None)
-        if row is None or fet.y - row[0].y > SITE_TOLERANCE_UM:
-            rows.append([fet])
-        else:
-            row.append(fet)
-    for row in rows:
-        row.sort(key=lambda f: f.x)
-    return rows
+    return rows_of(fets, lambda f: f.kind)
 
 
 def fet_faults(fets: list[Fet], ports: set[str]) -> tuple[str, list[str]]:
@@ -195,20 +200,9 @@ def fet_faults(fets: list[Fet], ports: set[str]) -> tuple[str, list[str]]:
     return summary, found
 
 
-def segment_rows(segments: list[Segment]) -> list[list[Segment]]:
-    """Segments whose points agree in y, bottom to top, each row left to right."""
-    rows: list[list[Segment]] = []
-    for segment in sorted(segments, key=lambda s: (s.y, s.x)):
-        if rows and segment.y - rows[-1][0].y <= SITE_TOLERANCE_UM:
-            rows[-1].append(segment)
-        else:
-            rows.append([segment])
-    return rows
-
-
 def resistor_faults(extracted: Segments) -> tuple[str, list[str]]:
     """A summary line and one line for each fault of the dummies at the ends of the resistor rows."""
-    rows = segment_rows(extracted.segments)
+    rows = rows_of(extracted.segments)
     found = []
     for body in sorted({s.body for s in extracted.segments}):
         if body not in extracted.ports:

@@ -5,12 +5,14 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..devices import MimCap
 from . import CheckError
+from .resistors import MODELS as RESISTORS
 from .units import read_ext, read_unit
 
 KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 # the kit's passives that a cell of transistor rows may also hold; the checks pass them over
-PASSIVES = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_xhigh_po_0p69")
+PASSIVES = (MimCap.model, *RESISTORS)
 
 
 @dataclass(frozen=True)

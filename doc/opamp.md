@@ -27,7 +27,7 @@ The replica level is a PMOS diode (mpr, six repeats of one 4 / 0.5 um finger of 
 
 With the boost on, `vrep` stands 25.1 to 29.2 mV above `o1`'s quiescent level over the corners on the extraction, inside the 0 to 50 mV that the architecture asks for (a level that errs low turns m10 hard on). Sixteen boost units gave 4.5 to 9.1 mV, too close to zero for the replica's mismatch, and twelve also draw less. Over the 40 mismatch samples of the loop-gain bench at tt_27 on the extraction, `vrep` reads 16.8 to 37.1 mV above `o1` (mean 25.7 mV, sigma 4.6 mV), so no sample errs low. Our row holds the corners only.
 
-The start-up is a long PMOS pull-up (ms1, 0.5 / 20 um) with its gate on mn1's gate. In the zero-current state that gate is low, ms1 pulls the node `start` up, and ms3 pulls the PMOS gates down until current flows. Once the core runs, ms2 holds `start` low, and ms1 goes on drawing 67 to 189 nA (an operating point of the bias block alone at ss_0, tt_27, sf_85 and ff_85, run by hand), against 200 to 360 nA in each core branch. A chain of five 0.42 / 20 um devices drew a sixth of that, but would have been a row 147 um long. With one pull-up, a sense device ms2 of 1 / 1 um let `start` rise far enough for ms3 to pull on the PMOS gates: the bias current rose by up to 55 % at fs_85 and the power-up ratio fell to 0.86. ms2 and ms3 are 4 / 1 um, and `start` sits 8 to 20 mV above ground at those corners.
+The start-up is a long PMOS pull-up (ms1, 0.5 / 20 um) with its gate on mn1's gate. In the zero-current state that gate is low, ms1 pulls the node `start` up, and ms3 pulls the PMOS gates down until current flows. Once the core runs, ms2 holds `start` low, and ms1 goes on drawing 67 to 189 nA (a plain ngspice operating point of the bias block alone at ss_0, tt_27, sf_85 and ff_85, outside the benches), against 200 to 360 nA in each core branch. A chain of five 0.42 / 20 um devices drew a sixth of that, but would have been a row 147 um long. With one pull-up, a sense device ms2 of 1 / 1 um let `start` rise far enough for ms3 to pull on the PMOS gates: the bias current rose by up to 55 % at fs_85 and the power-up ratio fell to 0.86. ms2 and ms3 are 4 / 1 um, and `start` sits 8 to 20 mV above ground at those corners.
 
 ## Sizing
 

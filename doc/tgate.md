@@ -88,7 +88,7 @@ The hand figure counts every gate on s1, s2 and s3, which is the PMOS switch and
 
 At 1.8 V and 1 MHz this is 122.8 nA. The switched current is 0.84 of it at tt_27 and 0.99 at ff_85, and the test allows 30 %. A second test checks that the hand count holds every gate on those three nets, in the schematic and in the extraction, because a count without s3 would still pass the tolerance.
 
-The agreement at tt_27 is partly a cancellation. The switch and dummy gates see less than the full oxide, since their channels sit at 0.9 V and form only near the top of the swing, while the extracted wiring adds capacitance the hand figure leaves out. On the schematic, with neither wiring nor drain areas, the bench switches 70.5 nA at tt_27 and 89.8 nA at ff_85 (`signoff sim signoff/primitives.toml tgate_clock --schematic --corner tt_27` and `signoff sim build/cases/tgate_clock.toml tgate_clock --schematic --corner ff_85`, run by hand on the same work tree).
+The agreement at tt_27 is partly a cancellation. The switch and dummy gates see less than the full oxide, since their channels sit at 0.9 V and form only near the top of the swing, while the extracted wiring adds capacitance the hand figure leaves out. On the schematic, with neither wiring nor drain areas, the bench switches 70.5 nA at tt_27 and 89.8 nA at ff_85 (`signoff sim signoff/primitives.toml tgate_clock --schematic --corner tt_27` and `signoff sim build/cases/tgate_clock.toml tgate_clock --schematic --corner ff_85`, run outside the tests on the same work tree).
 
 ## Layout
 

@@ -31,6 +31,6 @@ The whole run took about 32 CPU-minutes, against the 120 CPU-minutes that CI may
 
 Every figure comes from `signoff sim signoff/channel.toml rate --corner tt_27`, with `--schematic`, `--at analog_clock=1` or `--at tstep=...` where the row needs it, on commit 08bea1f with uncommitted changes (the deck and its bench entry). Two of the six runs of the first row are `tests/test_channel_rate.py`. The same test in the CI run on a clean clone of commit 1e14750 read 2.17 CPU seconds per microsecond over the same 12974 points. Other engineers' ngspice jobs ran on the machine meanwhile, at a one-minute load average of 0.4 to 1.3 on its 8 cores, and the same run of 12974 points took 37.4 to 47.3 CPU seconds.
 
-In every run but the last two, each phase ran 20 cycles at its width, every period of `phi1` was 1000 ns, and `vout` at the end of `phi1` moved by at most 0.11 mV over the last cycle and stood 0.45 to 0.53 mV above `vin` on the extraction (2.0 to 2.2 mV on the schematic). At a 10 ns step the phase generator counted some clock edges twice, so a period read 987.5 ns and the phases had slipped by about 9 ticks at the end. At 1 ns the transient stopped on "Timestep too small" at 15.9948 us, where `rst` and `phi1e` fall. Runs by hand of the schematic stopped at the same time, also with Gear integration and with trtol at 7.
+In every run but the last two, each phase ran 20 cycles at its width, every period of `phi1` was 1000 ns, and `vout` at the end of `phi1` moved by at most 0.11 mV over the last cycle and stood 0.45 to 0.53 mV above `vin` on the extraction (2.0 to 2.2 mV on the schematic). At a 10 ns step the phase generator counted some clock edges twice, so a period read 987.5 ns and the phases had slipped by about 9 ticks at the end. At 1 ns the transient stopped on "Timestep too small" at 15.9948 us, where `rst` and `phi1e` fall. Plain ngspice runs of the schematic deck stopped at the same time, also with Gear integration and with trtol at 7.
 
 With the clock in the digital domain the channel runs at about 2 CPU seconds per simulated microsecond on the extraction at a 2 ns step, twice the 1 CPU second that the CI budget assumes. The channel benches budgeted at 63 CPU-minutes would then need about 125, and CI would come to about 170 CPU-minutes against its 120. An analog clock costs three times as much again, and even a 5 ns step (1.37) does not reach the budget.
