@@ -7,6 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := $(shell $(PYTHON_BASE) -m alglayoutkit --list)
+SCHEMATICS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-schematics)
 ARRAYS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-arrays)
 SWITCHES := $(shell $(PYTHON_BASE) -m alglayoutkit --list-switches)
 FETS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-fets)
@@ -35,13 +36,17 @@ $(VENV)/.installed: pyproject.toml
 build/mag/%.tcl build/spice/%.spice: $(SOURCES) | install
 	$(PY) -m alglayoutkit --build build $*
 
+# netlist-only cells
+$(SCHEMATICS:%=build/spice/%.spice): build/spice/%.spice: $(SOURCES) | install
+	$(PY) -m alglayoutkit --build build $*
+
 build/gds/%.gds: build/mag/%.tcl
 	@mkdir -p build/gds
 	rm -f $@
 	cd build/mag && $(MAGIC) $*.tcl </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	test -s $@
 
-layouts: $(GDS) $(CELLS:%=build/spice/%.spice)
+layouts: $(GDS) $(CELLS:%=build/spice/%.spice) $(SCHEMATICS:%=build/spice/%.spice)
 
 # Verilog for ngspice's d_cosim, compiled by Verilator; each in a folder of its own
 RTL := phasegen trimsearch
@@ -60,7 +65,14 @@ build/rtl/trim_msb.so: benches/channel/trim_msb.v $(RTL:%=rtl/%.v)
 	cd build/rtl/trim_msb && ngspice vlnggen $(notdir $^) >vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	cp build/rtl/trim_msb/trim_msb.so $@
 
-models: $(RTL:%=build/rtl/%.so) build/rtl/trim_msb.so
+# the channel benches' phases: phasegen's outputs through d_cosim, as a d_source vector
+build/rtl/phases.txt: build/rtl/phasegen.so benches/channel/phases.sp benches/channel/phases.py
+	@mkdir -p build/rtl/phases
+	cp benches/channel/phases.sp build/rtl/phases/
+	cd build/rtl/phases && ngspice -b phases.sp >ngspice.log 2>&1 || { tail -20 ngspice.log; exit 1; }
+	$(PYTHON_BASE) benches/channel/phases.py vector build/rtl/phases/phases.vcd $@
+
+models: $(RTL:%=build/rtl/%.so) build/rtl/trim_msb.so build/rtl/phases.txt
 
 # own checks on the built arrays, switches, transistor rows and resistor rows, from Magic's flat extraction (unit.txt is its last file)
 build/checks/%/unit.txt: build/gds/%.gds | install

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .blocks.bias import Bias, bias
+from .blocks.channel import channel
 from .blocks.opamp import OpAmp, opamp
 from .blocks.trimdac import TrimDac, trimdac
 from .primitives.caparray import CapArray, caparray_cds, caparray_lp
@@ -43,6 +44,11 @@ CELLS = {
     "trimdac": trimdac,
 }
 
+# no layout yet: the netlist alone
+SCHEMATICS = {
+    "channel": channel,
+}
+
 # built as an input of the ring check only: a ring alone holds no device for LVS to match
 CHECK_INPUTS = {"guardring"}
 
@@ -66,6 +72,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--build", default="build", help="build folder")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--list", action="store_true", help="print the cell names")
+    parser.add_argument("--list-schematics", action="store_true", help="print the cells that have a netlist only")
     parser.add_argument("--list-signoff", action="store_true", help="print the cells that are signed off")
     parser.add_argument("--list-arrays", action="store_true", help="print the capacitor arrays' names")
     parser.add_argument("--list-switches", action="store_true", help="print the switches' names")
@@ -78,6 +85,9 @@ def main(argv: list[str] | None = None) -> int:
 
     if args.list:
         print(" ".join(CELLS))
+        return 0
+    if args.list_schematics:
+        print(" ".join(SCHEMATICS))
         return 0
     if args.list_signoff:
         print(" ".join(name for name in CELLS if name not in CHECK_INPUTS))
@@ -103,7 +113,7 @@ def main(argv: list[str] | None = None) -> int:
     if args.list_rings:
         print(" ".join(spec for spec in map(ring_spec, CELLS) if spec))
         return 0
-    makers = CELLS
+    makers = CELLS | SCHEMATICS
     names = args.cells or list(makers)
     unknown = [n for n in names if n not in makers]
     if unknown:

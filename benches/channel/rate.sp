@@ -1,75 +1,41 @@
-* rate: CPU seconds per simulated microsecond of the CDS and low-pass stage, phases from phasegen through d_cosim
-* analog_clock = 1 makes the 80 MHz clock an analog pulse through an adc_bridge instead of a d_osc.
+* rate: CPU seconds per simulated microsecond of the channel at the bench settings
+* noise_step > 0 adds a trnoise source of zero amplitude at that step in series with vin,
+* which sets a breakpoint every step as the noise bench's sources will.
+.include $ROOT/benches/channel/settings.sp
 
-.param analog_clock = 0
+.param cycles = 62
 .param vin = 1.2
-.param vdac = 0.9
-.param tstep = 2n
 
-* master clock
-* A d_osc, or with analog_clock = 1 a pulse source through an adc_bridge. The one not in use
-* is idle (the d_osc at 1 Hz, the pulse not starting until 1 s), and an xor passes the other.
-vcontrol control 0 {analog_clock}
-aosc control clk_osc osc
-.model osc d_osc(cntl_array=[0 1] freq_array=[80e6 1] duty_cycle=0.5 init_phase=0)
-vclock clock_a 0 pulse(0 {vdd} {1 - analog_clock} 0.5n 0.5n 5.75n 12.5n)
-aclock [clock_a] [clk_pulse] tobit
-axor [clk_osc clk_pulse] clk xor
-.model xor d_xor(rise_delay=1p fall_delay=1p)
-
-* reset and phase generator
-vreset reset_a 0 pwl(0 {vdd} 20n {vdd} 21n 0)
-areset [reset_a] [reset] tobit
-.model tobit adc_bridge(in_low={vdd / 2} in_high={vdd / 2})
-aphasegen [clk reset] [p1 p1e p2 p2e p3 prst] null phasegen
-.model phasegen d_cosim(simulation="$ROOT/build/rtl/phasegen.so")
-aphases [p1 p1e p2 p2e p3 prst] [phi1 phi1e phi2 phi2e phi3 rst] rail
-.model rail dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-
-* supplies and references
 vdd vdd 0 {vdd}
 vss vss 0 0
-vcm vcm 0 dc 0.9
-vin vin 0 dc {vin}
-vdac vdac 0 dc {vdac}
-
-* bias and op-amps
-xbias vdd vss ib_a ib_b vrep phi3 bias
-xa1 vdd vss vcm x vcds o1 ib_a opamp
-xa2 vdd vss vcm y vout o1_lp ib_b opamp
+* the period count, read back for the phase check
+vcycles cycles 0 {cycles}
+vcm vcm 0 0.9
+vin vin_source 0 {vin}
+vnoise vin vin_source trnoise(0 {noise_step} 0 0)
+* code 32 puts vdac at vcm
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 0
+vd5 d5 0 {vdd}
+xchannel vdd vss vin vcm vout phi1 phi1e phi2 phi2e phi3 rst d0 d1 d2 d3 d4 d5 vcm vcm channel
 cload vout 0 5p
 
-* correlated double sampler
-xcds x c1_bot x vcds x ct_bot vss caparray_cds
-xreset x vcds rst vdd vss tgate
-xc1_in c1_bot vin phi2 vdd vss tgate
-xc1_cm c1_bot vcm rst vdd vss tgate
-xct_dac ct_bot vdac phi2 vdd vss tgate
-xct_cm ct_bot vcm rst vdd vss tgate
+* nodes that only off switches hold at the operating point
+.ic v(xchannel.x)=0.9 v(xchannel.y)=0.9 v(xchannel.c1_bot)=0.9 v(xchannel.ct_bot)=0.9
++ v(xchannel.c3_top)=0.9 v(xchannel.cr_top)=0.9 v(xchannel.cr_bot)=0.9
 
-* precharge in phi3
-xcharge_out0 vcds vcm phi3 vdd vss tgate
-xcharge_out1 vcds vcm phi3 vdd vss tgate
-xcharge_o1 o1 vrep phi3 vdd vss tgate
+* whole periods from the first rise of phi2 at 32.25 ns, and a little of the next
+.tran {tstep} {cycles * 1u + 0.1u} 0 {tmax}
 
-* low-pass stage
-xlp c3_top vcds cr_top cr_bot y vout vss caparray_lp
-xc3_cm c3_top vcm rst vdd vss tgate
-xc3_y c3_top y phi2e vdd vss tgate
-xcr_top_cm cr_top vcm rst vdd vss tgate
-xcr_bot_cm cr_bot vcm rst vdd vss tgate
-xcr_top_y cr_top y phi2e vdd vss tgate
-xcr_bot_out cr_bot vout phi2 vdd vss tgate
-
-* the nodes that only off switches hold at the operating point
-.ic v(x)=0.9 v(y)=0.9 v(c1_bot)=0.9 v(ct_bot)=0.9 v(c3_top)=0.9 v(cr_top)=0.9 v(cr_bot)=0.9
-
-.tran {tstep} 20u
-.options klu
 .control
 set noaskquit
 set num_threads=1
-save v(vout) v(vcds) v(phi1) v(phi1e) v(phi2) v(phi2e) v(phi3) v(rst) v(control) v(vin)
+set wr_singlescale
+set wr_vecnames
+save v(cycles) v(vout) v(vin) v(xchannel.vcds) v(phi1) v(phi1e) v(phi2) v(phi2e) v(phi3) v(rst)
 
 * CPU time of this process, read from the kernel in clock ticks. ngspice's own rusage
 * figures are wall-clock times in this build, so they would grow with the machine's load.
@@ -83,7 +49,7 @@ let cpu_s = (ticks_after - ticks_before) / ticks_per_s
 let simulated_us = time[length(time) - 1] * 1e6
 let cpu_s_per_us = cpu_s / simulated_us
 let timepoints = length(time)
-let analog_clock = v(control)[0]
+let cycles = v(cycles)[0]
 if cpu_s > 0
   echo "cpu_s = $&cpu_s"
   echo "cpu_s_per_us = $&cpu_s_per_us"
@@ -92,58 +58,23 @@ else
 end
 echo "simulated_us = $&simulated_us"
 echo "timepoints = $&timepoints"
-echo "analog_clock = $&analog_clock"
+echo "cycles = $&cycles"
 
-* phases: cycles run and the widths in the second
-foreach phase phi1 phi1e phi2 phi2e phi3 rst
-  meas tran {$phase}_first when v({$phase})=0.9 rise=1 > /dev/null
-  meas tran {$phase}_last when v({$phase})=0.9 rise=last > /dev/null
-  meas tran {$phase}_ns trig v({$phase}) val=0.9 rise=2 targ v({$phase}) val=0.9 fall=2 > /dev/null
-  let cycles = ({$phase}_last - {$phase}_first) / 1u + 1
-  let width = {$phase}_ns * 1e9
-  echo "{$phase}_cycles = $&cycles"
-  echo "{$phase}_width_ns = $&width"
-  unlet cycles width
-end
-
-* Every period of phi1 must be 1000 ns. At a 10 ns step phasegen counted some clock edges
-* twice, which shows here as a period of 987.5 ns.
-let rises = floor((phi1_last - phi1_first) / 1u + 0.5) + 1
-let shortest = 1
-let longest = 0
-let previous = phi1_first
-let k = 2
-while k <= rises
-  meas tran next_rise when v(phi1)=0.9 rise=$&k > /dev/null
-  let period = next_rise - previous
-  if period < shortest
-    let shortest = period
-  end
-  if period > longest
-    let longest = period
-  end
-  let previous = next_rise
-  let k = k + 1
-end
-let phi1_period_min_ns = shortest * 1e9
-let phi1_period_max_ns = longest * 1e9
-echo "phi1_period_min_ns = $&phi1_period_min_ns"
-echo "phi1_period_max_ns = $&phi1_period_max_ns"
-
-* output at the end of phi1 in the last two cycles, and vcds in reset and transfer
-meas tran end_phi1 when v(phi1)=0.9 fall=last > /dev/null
-meas tran end_phi2 when v(phi2)=0.9 fall=last > /dev/null
+* output at the end of phi1 in the last two periods, and vcds in reset and transfer
+meas tran end_phi1 when v(phi1)=0.9 fall=last
+meas tran end_phi2 when v(phi2)=0.9 fall=last
 let before_phi1 = end_phi1 - 1u
 meas tran vout_v find v(vout) at=end_phi1
-meas tran vout_before find v(vout) at=$&before_phi1 > /dev/null
-meas tran vcds_reset find v(vcds) at=end_phi1 > /dev/null
-meas tran vcds_transfer find v(vcds) at=end_phi2 > /dev/null
+meas tran vout_before find v(vout) at=$&before_phi1
+meas tran vcds_reset find v(xchannel.vcds) at=end_phi1
+meas tran vcds_transfer find v(xchannel.vcds) at=end_phi2
 let vout_error_mv = (vout_v - v(vin)[0]) * 1e3
 let vout_change_mv = (vout_v - vout_before) * 1e3
 let vcds_step_v = vcds_transfer - vcds_reset
 echo "vout_error_mv = $&vout_error_mv"
 echo "vout_change_mv = $&vout_change_mv"
 echo "vcds_step_v = $&vcds_step_v"
+wrdata phases.txt v(phi1) v(phi1e) v(phi2) v(phi2e) v(phi3) v(rst)
 .endc
 
 .end
