@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began and read twice more since. These are our own tables of what each reading found, how the plan changed and what covers each finding in the project today. A finding whose test or run does not exist yet says so and keeps its row in ``signoff/pending``.
+The plan was reviewed once before design work began and read three more times since. These are our own tables of what each reading found, how the plan changed and what covers each finding in the project today. A finding whose test or run does not exist yet says so and keeps its row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -54,7 +54,7 @@ Findings of the first review
      - The supply bench at mid-scale used the DAC's lightest code, and the worst corner reached about 79 uA.
      - moderate
      - One ``opamp`` cell for A1 and A2, 500 kohm DAC units, a 2 uA bias, the worse of the trim codes.
-     - Not built yet: the supply bench (``channel:spec:supply_current``, ``channel_full:*``). The op-amp benches' supply currents give an estimate of 76.96 uA at ff_85 against the 80 uA row (``reports/opamp_sizing.md``), with the clock current measured on the extracted switch (third reading, finding 1) and the DAC's worst code, 4.08 uA, on the extracted trim DAC (``doc/trimdac.md``). The DAC units are 500 kohm.
+     - ``benches/channel/supply.sp`` runs codes 42 and 21 and reports the worse (code 21 at every CI corner). On the channel's schematic it reads 53.68, 54.97 and 58.29 uA at tt_27, ss_85 and ff_0, and 76.80 uA once at ff_85, 0.2 uA under the 77.0 uA that the blocks' own benches sum to (``reports/opamp_sizing.md``, ``doc/channel.md``). The item ``supply_current/schematic`` of ``signoff/channel.toml`` holds the three corners; the row on the extraction waits for the channel's layout (``channel:spec:supply_current``), and ff_85 for ``channel_full:*``.
    * - 9
      - With the ladder across the supply, the largest nulled baseline falls to 43.4 mV at 1.62 V, and the trimmed output moves with the supply.
      - moderate
@@ -162,6 +162,56 @@ After the op-amp and the bias block landed as schematics, the remaining plan was
      - serious
      - The centroid and dummy checks cover every built array, ringed ones and those inside blocks included.
      - ``make check-centroid`` and ``make check-dummies`` run on every cell that ``--list-arrays`` names, taken from the primitives each cell draws. ``tests/test_check_ringed_arrays.py`` fails both checks on the deleted ring dummy at row 6, column 0 and on a ring whose array is missing, and ``tests/faults/ring_dummy_deleted.patch`` is caught by both in ``signoff run signoff/primitives.toml`` (``doc/caparray.md``).
+
+Findings of the fourth reading
+------------------------------
+
+After the trim DAC, the phase generator and the trim search landed, the channel's simulation rate was studied on variants of the rate deck, and the changed plan for the channel's benches was read once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix in the plan
+     - covered by
+   * - 1
+     - The channel benches do not fit CI at 2.0 CPU-s per simulated us: 4100 us would take 137 CPU-minutes against 120 for all of CI.
+     - serious
+     - Records as short as the physics allows, reltol 1e-3 with a 50 ns step for the sweep, trim and supply benches, held by a test against a tight run, and pytest held to 10 CPU-minutes.
+     - Not met. At reltol 1e-3 the output stood 0.2 to 0.5 mV off the tight run, so the settings are reltol 1e-4 with a 50 ns step, and the channel runs at 3.6 to 4.0 CPU-s per simulated us on its schematic. The channel benches would take about 214 CPU-minutes and CI about 250 (``reports/cpu.md``). Listed as ``tests:channel_rate``.
+   * - 2
+     - A deck with no XSPICE device runs at trtol 7, and at reltol 1e-3 the output wandered by 0.25 mV from cycle to cycle.
+     - moderate
+     - Every channel deck sets ``trtol=1``, and one set of settings is held against a tight run within 0.1 mV.
+     - ``benches/channel/settings.sp`` sets ``trtol=1``, reltol, the step and KLU for every channel deck. ``tests/test_channel_supply.py`` holds the supply bench's figure and both codes' output at the end of phi1 against the same deck at a 0.5 ns step, within 0.2 uA and 0.1 mV: 0.002 uA and 0.036 mV at most at tt_27 in the settings study (``doc/channel.md``).
+   * - 3
+     - With a 50-cycle noise record, holding PSD times frequency constant below the lowest bin reads a true 150 uVrms as 217 uVrms on average.
+     - serious
+     - Below the lowest bin the spectrum comes from the fitted sources, and a Monte Carlo of the post script must fail fewer than 1 % of true 150 uVrms records.
+     - Not built yet: the noise bench and its post script (``channel:spec:noise``, ``release3:noise_sizing_check``).
+   * - 4
+     - A floor run at every corner would cost another 25 CPU-minutes outside the table, since a zero-amplitude trnoise source still sets a breakpoint every step.
+     - serious
+     - The floor runs at one corner in CI and at every corner in ``make characterise``.
+     - Not built yet: the noise bench (``channel:spec:noise``).
+   * - 5
+     - Every phasegen-driven deck at a 1 ns step stopped on a time step too small near 16 us, and the tight run and the noise bench need steps that short.
+     - serious
+     - A channel deck must finish 62 us at 0.5 ns and at the noise bench's trnoise step at each CI corner before the noise record is fixed.
+     - The stop is a Newton failure at one event of the phases that a 1 ns grid landed on; a d_source clock or phases, other edge rates and tolerances did not move it, and why Newton fails there was not found. ``benches/channel/rate.sp`` on the channel, with the phases from the d_source vector, finishes 62 us at 0.5 ns and at a 1 ns trnoise step at tt_27, ss_85 and ff_0, with every period on its ticks and the three runs' outputs within 0.05 mV at each corner (``doc/channel.md``). The 1 ns step costs 22 CPU-s per us.
+   * - 6
+     - At a 10 ns step the d_osc's edges reached phasegen unevenly and a period read 987.5 ns.
+     - moderate
+     - The channel benches take their phases from a d_source vector of phasegen's outputs, and each fails on a period of phi1 or a phase width off its ticks.
+     - ``make models`` writes ``build/rtl/phases.txt`` from phasegen through d_cosim, each edge checked to 2 ps. Every channel deck takes its phases from it and writes them back, and its post script fails on an edge of a whole period more than 1 ns off its tick or on fewer periods than the deck ran (``benches/channel/phases.py``, ``tests/test_channel_phases.py``).
+   * - 7
+     - The third search from ``vin`` = 1.4 V was budgeted at 62 cycles, but the output needs 13 cycles to reach full scale.
+     - moderate
+     - 16 settling cycles before the third search.
+     - Not built yet: the channel's trim bench (``tests:review2_trim_msb_settling``).
 
 Notes on the first landing
 --------------------------

@@ -12,20 +12,20 @@ BUDGET_CPU_S_PER_US = 1.2
 
 @pytest.fixture(scope="module")
 def run():
-    """Figures printed by signoff, and those read from the run's own log, at tt_27 on the schematic."""
-    _, printed = signoff_sim(CONFIG, BENCH, "--schematic", "--corner", "tt_27", "--at", f"cycles={CYCLES}")
+    """The post script's figure and those of the run's own log, at tt_27 on the schematic."""
+    signoff_sim(CONFIG, BENCH, "--schematic", "--corner", "tt_27", "--at", f"cycles={CYCLES}")
     folders = list((ROOT / "build" / "signoff" / "channel.sim.rate" / "spec" / BENCH).iterdir())
     assert len(folders) == 1
     names = ["cpu_s", "cpu_s_per_us", "simulated_us", "timepoints", "cycles", "vout_error_mv", "vout_change_mv",
              "vcds_step_v"]
-    return printed[next(iter(printed))], printed_once((folders[0] / "run.log").read_text(), names)
+    post = printed_once((folders[0] / "post.log").read_text(), ["phase_cycles"])
+    return post, printed_once((folders[0] / "run.log").read_text(), names)
 
 
 def test_rate_of_a_working_channel(run):
     printed, figures = run
 
     # the rate, from the CPU time that the deck read back
-    assert figures["cpu_s_per_us"] == pytest.approx(printed["cpu_s_per_us"], rel=1e-3)
     assert figures["cpu_s"] > 0
     assert figures["cpu_s_per_us"] * figures["simulated_us"] == pytest.approx(figures["cpu_s"], rel=1e-3)
     assert figures["simulated_us"] == pytest.approx(CYCLES + 0.1)

@@ -34,13 +34,13 @@ def test_post_fails_on_a_folder_without_its_runs(tmp_path, monkeypatch, capsys):
 
 
 def settings_run(*options):
-    """Figures of the supply bench at tt_27 on the schematic, from its log and its post."""
-    _, printed = signoff_sim(CONFIG, "supply", "--schematic", "--corner", "tt_27", *options)
+    """Figures of the supply bench at tt_27 on the schematic, from its post script and from its log."""
+    signoff_sim(CONFIG, "supply", "--schematic", "--corner", "tt_27", *options)
     runs = list((ROOT / "build" / "signoff" / "channel.sim.supply" / "spec" / "supply").iterdir())
     assert len(runs) == 1
+    post = printed_once((runs[0] / "post.log").read_text(), ["phase_cycles", "supply_code", "supply_current_ua"])
     names = [f"{what}_{code}" for what in ("supply_ua", "vout_v", "vdac_v") for code in supply.CODES]
-    figures = printed_once((runs[0] / "run.log").read_text(), names)
-    return printed[next(iter(printed))], figures
+    return post, printed_once((runs[0] / "run.log").read_text(), names)
 
 
 @pytest.fixture(scope="module")
@@ -56,7 +56,9 @@ def tight(bench):
 def test_supply_bench_reads_its_codes(bench):
     printed, figures = bench
     assert printed["phase_cycles"] == 16
-    assert printed["supply_current_ua"] == max(figures[f"supply_ua_{code}"] for code in supply.CODES)
+    worse = max(supply.CODES, key=lambda code: figures[f"supply_ua_{code}"])
+    assert printed["supply_current_ua"] == figures[f"supply_ua_{worse}"]
+    assert printed["supply_code"] == worse
     for code in supply.CODES:
         # the ladder's output near vdd code / 64, and vout near vcm at its baseline
         assert figures[f"vdac_v_{code}"] == pytest.approx(1.8 * code / 64, abs=2e-3)

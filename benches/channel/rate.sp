@@ -1,6 +1,6 @@
 * rate: CPU seconds per simulated microsecond of the channel at the bench settings
-* noise_step > 0 adds a trnoise source of zero amplitude at that step in series with vin,
-* which sets a breakpoint every step as the noise bench's sources will.
+* noise_step > 0 sets a trnoise source of zero amplitude at that step across vin, which puts
+* a breakpoint at every step as the noise bench's sources will.
 .include $ROOT/benches/channel/settings.sp
 
 .param cycles = 62
@@ -11,8 +11,10 @@ vss vss 0 0
 * the period count, read back for the phase check
 vcycles cycles 0 {cycles}
 vcm vcm 0 0.9
-vin vin_source 0 {vin}
-vnoise vin vin_source trnoise(0 {noise_step} 0 0)
+vin vin 0 {vin}
+* A current source, since a second voltage source in series with vin made the run about 30
+* times slower.
+inoise vin 0 trnoise(0 {noise_step} 0 0)
 * code 32 puts vdac at vcm
 vd0 d0 0 0
 vd1 d1 0 0

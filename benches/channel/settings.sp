@@ -5,7 +5,8 @@
 
 .param tight = 0
 .param noise_step = 0
-.param tmax = {noise_step > 0 ? noise_step : (tight == 1 ? 0.5n : 50n)}
+.param settings_step = {tight == 1 ? 0.5n : 50n}
+.param tmax = {noise_step > 0 ? noise_step : settings_step}
 .param tstep = {min(tmax, 1n)}
 
 * ngspice cuts trtol to 1 only in a deck that holds an XSPICE device, so it is set here

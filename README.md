@@ -28,13 +28,15 @@ which is the primitives' sign-off.
 
 A guard ring is signed off inside every cell it surrounds, where LVS sees its ports with the cell's devices, and `make check-rings` proves it closed. A ring alone holds no device for LVS to match, so it is not a signed-off cell: the standalone `guardring` is built only as an input of the ring check.
 
-The trim DAC (`alglayoutkit/blocks/trimdac.py`) is a 6-bit R-2R ladder of the `resarray` units with its leg switches, laid out in its guard rings, and the first cell of `signoff/channel.toml`, which CI runs. Its DNL rows are measured on the extraction there, and every other row of the channel waits in `signoff/pending` for the channel ([doc/trimdac.md](doc/trimdac.md)). In the CI run at 3a31f25 `signoff run signoff/channel.toml` ended on
+The trim DAC (`alglayoutkit/blocks/trimdac.py`) is a 6-bit R-2R ladder of the `resarray` units with its leg switches, laid out in its guard rings, and the first cell of `signoff/channel.toml`, which CI runs. Its DNL rows are measured on the extraction there ([doc/trimdac.md](doc/trimdac.md)), and every channel row that is not met yet stands in `signoff/pending`. In the CI run at 3a31f25 `signoff run signoff/channel.toml` ended on
 
     SIGNOFF OPEN channel (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 
 with every open item on `signoff/pending`.
 
 The channel's digital parts are Verilog and are not drawn. `rtl/phasegen.v` makes the three phases, their early copies and A1's reset from the 80 MHz master clock, and `benches/channel/gap.sp` runs it through d_cosim into the extracted switches, where the least gap between phases is held to 10 ns by the row `phase_gap` of `signoff/channel.toml` ([doc/phasegen.md](doc/phasegen.md)). `rtl/trimsearch.v` is the binary trim search ([doc/trimsearch.md](doc/trimsearch.md)). Both have Icarus testbenches in `make test`.
+
+The channel itself (`alglayoutkit/blocks/channel.py`) is one cell whose netlist instantiates A1 and A2, the bias block, both capacitor arrays, the 14 switches and the trim DAC. It has no layout yet, so `signoff/channel.toml` runs its rows on its schematic as each row's `/schematic` item. Every channel bench includes `benches/channel/settings.sp`, which holds the solver settings and the phases, a d_source vector of phasegen's own outputs that `make models` writes to `build/rtl/phases.txt`, and each bench's post script fails when a phase edge is off its tick. `benches/channel/supply.sp` measures the channel's supply current at the trim bench's two codes and holds `supply_current/schematic` at the three corners ([doc/channel.md](doc/channel.md)).
 
 `make signoff-opamp` runs `signoff run signoff/opamp.toml`, which CI also runs. In the same CI run its last line read
 
@@ -75,11 +77,11 @@ Every tool in the table but the Python packages is on the machine, so nothing st
 |---|---|
 | `alglayoutkit/` | `tcl.py` (Magic Tcl writer), `devices.py` (generator calls), `place.py` (rows of transistor fingers), `cell.py`, `netlist.py`, `cli.py` |
 | `alglayoutkit/primitives/` | one module a primitive |
-| `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp, the bias block and the trim DAC with their layouts, and the floorplan they share (`floorplan.py`) |
+| `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp, the bias block and the trim DAC with their layouts, the floorplan they share (`floorplan.py`), and the channel's netlist (`channel.py`) |
 | `alglayoutkit/sizing/` | gm/ID tables of the kit's transistors and their generator, and the op-amp's sizing |
 | `alglayoutkit/checks/` | our own layout checks: `units.py` (flat extraction of a built cell and its unit capacitors), `fets.py` (its transistors), `resistors.py` (its resistor segments), `centroid.py`, `dummies.py`, `rings.py` |
 | `benches/primitives/`, `benches/opamp/`, `benches/trimdac/` | ngspice decks of the primitive, op-amp and trim DAC rows, and the DAC's post script |
-| `benches/channel/` | decks of the channel's parts so far: the phase gap, the trim search from a full-scale output with its Verilog top, and the simulation rate |
+| `benches/channel/` | the channel benches' shared settings and phase vector, the supply and rate decks with their post scripts, the phase gap, and the trim search from a full-scale output with its Verilog top |
 | `rtl/` | the phase generator and the trim search in Verilog, with their Icarus testbenches |
 | `signoff/` | configurations, the copied locks and `pending` |
 | `tests/` | pytest, with our own layout variants in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -15,7 +15,37 @@ CPU and wall time of each part of `.ci/run`, which writes this table to `build/r
 
 The whole run took about 32 CPU-minutes, against the 120 CPU-minutes that CI may take on two cores. The models part compiles the phase generator, the trim search and the trim study's top with Verilator. The test part runs the primitive, op-amp and DAC benches, 40 mismatch samples of the loop gain on the schematic, the extraction of the test variants, the Icarus testbenches, and the channel's d_cosim benches (the phase gap, the trim search from 1.4 V and the 20 us rate deck). The channel's sign-off runs DRC, LVS and extraction of its six cells, the DNL rows over 3 corners and 10 samples, the phase gap row and the DAC's centroid fault. The channel's own benches, which take most of the budget, are not built yet.
 
-## Channel rate
+## Channel at the bench settings
+
+The channel is now one cell, and its benches share `benches/channel/settings.sp` (`doc/channel.md`): reltol 1e-4, trtol 1, a 50 ns longest step, KLU, and the phases from phasegen's d_source vector. At reltol 1e-3 the output stood 0.2 to 0.5 mV off a tight run, against the 0.1 mV that the settings test allows, so the settings cost about twice what the CI time section assumed.
+
+| run | corner | simulated us | time points | CPU s | CPU s per us |
+|---|---|---|---|---|---|
+| `rate.sp`, 20 periods (`tests/test_channel_rate.py`) | tt_27 | 20.1 | 8931 | 71.7 | 3.57 |
+| `rate.sp`, 62 periods | tt_27 | 62.1 | 27524 | 234.1 | 3.77 |
+| `rate.sp`, 62 periods | ss_85 | 62.1 | 27636 | 247.7 | 3.99 |
+| `rate.sp`, 62 periods | ff_0 | 62.1 | 27028 | 238.2 | 3.84 |
+| `rate.sp`, 62 periods, 0.5 ns (`tight = 1`) | tt_27 | 62.1 | 143170 | 779.2 | 12.55 |
+| `rate.sp`, 62 periods, trnoise step 1 ns | tt_27 | 62.1 | 293240 | 1376.7 | 22.17 |
+| `supply.sp`, two codes of 16 periods, three corners | all three | 96.6 | | 344.6 | 3.57 |
+| `supply.sp`, `tight = 1`, plain ngspice (the settings study) | tt_27 | 32.2 | | about 390 | about 12 |
+
+The rate deck reads its own CPU time, and the supply runs were timed from outside `signoff sim`. The 62-period runs shared the 8 cores with eight others and the rest with one to four, on the work tree over commit e70113b as committed next (`doc/channel.md` gives every corner of the 62-period runs). All are on the channel's schematic, because it has no layout yet.
+
+The CI time section's table, at 3.6 CPU seconds per microsecond for the sweep, trim, supply and fault runs and 22 for the noise bench at a 1 ns trnoise step:
+
+| CI part | simulated us | CPU-minutes planned | CPU-minutes at the measured rate |
+|---|---|---|---|
+| sweep | 430 | 9 | 26 |
+| trim | 1230 | 25 | 74 |
+| noise | 250 | 17 | 92 |
+| supply | 100 | 2 | 6 |
+| faults | 260 | 5 | 16 |
+| channel benches | 2270 | 58 | 214 |
+
+With the 32 CPU-minutes of the other parts the CI run would need about 250 CPU-minutes against its 120, so the channel's records do not fit as planned. Two things set the gap: reltol 1e-4 in place of 1e-3, and the noise step, where each of the trnoise source's breakpoints restarts the integration (4.7 points a nanosecond). The extraction's rate is not measured yet. `tests/test_channel_rate.py` keeps the budget as an expected failure (`tests:channel_rate` in `signoff/pending`).
+
+## Rate study before the channel cell
 
 `benches/channel/rate.sp` runs the correlated double sampler and the low-pass stage as the signal path wires them, with both op-amps, the bias block, the 14 `tgate` switches, `caparray_cds` and `caparray_lp`. `rtl/phasegen.v` makes the phases through d_cosim, `vin` is held at 1.2 V, Ct's bottom plate switches to a fixed `vdac` of 0.9 V, and `vout` drives 5 pF. C1's and Ct's bottom plates return to `vcm`, and Cr is dumped, while `rst` is high. The 80 MHz master clock is a d_osc, or with `analog_clock = 1` a pulse source through an adc_bridge. Each run is 20 us at tt_27 on one thread with KLU, and `tstep` (the longest step) is 2 ns unless the deck column says otherwise. The deck reads the CPU time of its own ngspice process from the kernel before and after the transient, because ngspice 45's rusage times are wall-clock times in this build, and a reading it cannot take fails the run.
 
