@@ -13,7 +13,7 @@
 
 Ticks 56, 61, 78 and 79 are gaps. Between phases that must not overlap, the shortest distance is one tick (phi2 to phi3 and to `rst`, phi3 to phi1 and to phi1e).
 
-A deck that runs the generator must keep its longest time step well under the clock's half period of 6.25 ns. At a 10 ns step the d_osc's edges reached the model unevenly and the phases slipped by about 9 ticks in 20 us (`reports/cpu.md`, Channel rate), so a channel bench should check its phase widths and periods, as the rate bench does.
+A deck that runs the generator must keep its longest time step well under the clock's half period of 6.25 ns. At a 10 ns step the d_osc's edges reached the model unevenly and the phases slipped by about 9 ticks in 20 us (`reports/cpu.md`, Rate study before the channel cell). The channel benches therefore take the phases from a d_source vector of the generator's outputs and check every edge of every period (`doc/channel.md`).
 
 ## Gap bench
 

@@ -47,7 +47,7 @@ With the 32 CPU-minutes of the other parts the CI run would need about 250 CPU-m
 
 ## Rate study before the channel cell
 
-`benches/channel/rate.sp` runs the correlated double sampler and the low-pass stage as the signal path wires them, with both op-amps, the bias block, the 14 `tgate` switches, `caparray_cds` and `caparray_lp`. `rtl/phasegen.v` makes the phases through d_cosim, `vin` is held at 1.2 V, Ct's bottom plate switches to a fixed `vdac` of 0.9 V, and `vout` drives 5 pF. C1's and Ct's bottom plates return to `vcm`, and Cr is dumped, while `rst` is high. The 80 MHz master clock is a d_osc, or with `analog_clock = 1` a pulse source through an adc_bridge. Each run is 20 us at tt_27 on one thread with KLU, and `tstep` (the longest step) is 2 ns unless the deck column says otherwise. The deck reads the CPU time of its own ngspice process from the kernel before and after the transient, because ngspice 45's rusage times are wall-clock times in this build, and a reading it cannot take fails the run.
+This study used `benches/channel/rate.sp` as it stood at commit 1e14750, before the channel cell and the shared settings. It ran the correlated double sampler and the low-pass stage as the signal path wires them, with both op-amps, the bias block, the 14 `tgate` switches, `caparray_cds` and `caparray_lp`. `rtl/phasegen.v` makes the phases through d_cosim, `vin` is held at 1.2 V, Ct's bottom plate switches to a fixed `vdac` of 0.9 V, and `vout` drives 5 pF. C1's and Ct's bottom plates return to `vcm`, and Cr is dumped, while `rst` is high. The 80 MHz master clock is a d_osc, or with `analog_clock = 1` a pulse source through an adc_bridge. Each run is 20 us at tt_27 on one thread with KLU, and `tstep` (the longest step) is 2 ns unless the deck column says otherwise. The deck reads the CPU time of its own ngspice process from the kernel before and after the transient, because ngspice 45's rusage times are wall-clock times in this build, and a reading it cannot take fails the run.
 
 | deck | clock | netlists | simulated us | time points | CPU s | CPU s per us |
 |---|---|---|---|---|---|---|
