@@ -223,6 +223,6 @@ def test_post_without_its_run_folder_fails(monkeypatch, capsys):
 
 def test_the_built_vector_holds_its_periods():
     text = (ROOT / "build" / "rtl" / "phases.txt").read_text()
-    assert "* 249 whole periods" in text
+    assert "* 299 whole periods" in text
     first = [line for line in text.splitlines() if not line.startswith("*")][1]
     assert first == "32250e-12 0s 0s 1s 1s 0s 0s"

@@ -14,7 +14,7 @@ agen [clk rsd] [phi1 phi1e phi2 phi2e phi3 rst] null gen
 .control
 set noaskquit
 set num_threads=1
-tran 1n 250u 0 1n
+tran 1n 300u 0 1n
 eprvcd phi1 phi1e phi2 phi2e phi3 rst > phases.vcd
 .endc
 

@@ -50,7 +50,7 @@ Every channel deck includes `benches/channel/settings.sp` and runs `.tran {tstep
 | `tight = 1` | `tmax` 0.5 ns | the reference run of the settings test |
 | `noise_step` | `tmax` at that step | the noise bench's trnoise step |
 
-The phases come from `build/rtl/phases.txt`, a d_source vector that `make models` writes. It runs `rtl/phasegen.v` through d_cosim on an 80 MHz d_osc in `benches/channel/phases.sp` for 250 us, dumps the six outputs with `eprvcd`, and `benches/channel/phases.py vector` turns the dump into the vector after it has checked every edge of every whole period against its tick within 2 ps (the d_osc's edges wander by one picosecond). The first phi2 rises at 32.25 ns, where phasegen puts it after the reset, and the vector holds 249 whole periods. A dac_bridge with 0.3 ns edges makes each phase a 0 to `vdd` signal, as in the gap bench. Of the channel's benches, only the gap bench and the review case `trim_msb.sp` run phasegen in d_cosim.
+The phases come from `build/rtl/phases.txt`, a d_source vector that `make models` writes. It runs `rtl/phasegen.v` through d_cosim on an 80 MHz d_osc in `benches/channel/phases.sp` for 300 us, dumps the six outputs with `eprvcd`, and `benches/channel/phases.py vector` turns the dump into the vector after it has checked every edge of every whole period against its tick within 2 ps (the d_osc's edges wander by one picosecond). The first phi2 rises at 32.25 ns, where phasegen puts it after the reset, and the vector holds 299 whole periods, enough for the sweep at 12 cycles a step (266 us). A dac_bridge with 0.3 ns edges makes each phase a 0 to `vdd` signal, as in the gap bench. Of the channel's benches, only the gap bench and the review case `trim_msb.sp` run phasegen in d_cosim.
 
 Each deck writes its phases with `wrdata` to `phases*.txt` and prints its period count as `cycles`. Its post script (`phases.py post`, or a bench's own script that calls the same check) finds each phase's crossings of half its swing and fails when an edge of a whole period lies more than 1 ns from its tick, when a phase has an edge too many or too few, or when there are fewer whole periods than `cycles`. A slipped tick is 12.5 ns. At the 50 ns step the solver steps over part of the 0.3 ns edges, so a crossing can read up to 0.42 ns off (the supply bench at tt_27, at reltol 1e-3).
 
