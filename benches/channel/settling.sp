@@ -44,10 +44,11 @@ let cycles = v(cycles)[0]
 let before = cycles - 1
 echo "cycles = $&cycles"
 
-* the last period: A1's reset level before it, both outputs at the end of phi2, vout at the end of phi1
+* the last period: A1's reset level before it, both outputs at the end of phi2, both
+* summing nodes one tick earlier (at the fall of phi2e), vout at the end of phi1
 meas tran vcds_rst_v find v(xchannel.vcds) when v(phi1e)=0.9 fall=$&before
 meas tran vcds_v find v(xchannel.vcds) when v(phi2)=0.9 fall=$&cycles
-meas tran x_v find v(xchannel.x) when v(phi2)=0.9 fall=$&cycles
+meas tran x_v find v(xchannel.x) when v(phi2e)=0.9 fall=$&cycles
 meas tran vout_phi2_v find v(vout) when v(phi2e)=0.9 fall=$&cycles
 meas tran y_v find v(xchannel.y) when v(phi2e)=0.9 fall=$&cycles
 meas tran vout_v find v(vout) when v(phi1)=0.9 fall=$&cycles
