@@ -19,7 +19,7 @@ Findings of the first review
      - The low-pass stage inverts, so a non-inverting CDS gives a channel gain of -1 (slope -1 in the sweep, the search runs to code 0).
      - serious
      - Both stages invert about vcm, so ``vout = vin`` and the trim adds ``+(Ct/C2)(vdac - vcm)``.
-     - Not built yet: the sweep bench and the sign test of the discrete-time model (``release3:sweep``, ``release3:cds_sclp``, ``channel:spec:gain_error``).
+     - ``benches/channel/sweep.sp`` on the channel's schematic: the best line through 21 steps from 0.4 to 1.4 V has a slope of +0.9978 to +1.0008 at tt_27, ss_85, ff_0 and ss_0, and ``gain_error/schematic`` holds at the three CI corners (``doc/channel.md``, Sweep). The row on the extraction waits for the channel's layout (``channel:spec:gain_error``).
    * - 2
      - A comparator search ends 0 to 1 LSB off, and 6 to 7 cycles a bit leave part of the previous trial, so the residual reaches -2.6 mV against the 2 mV row.
      - serious
@@ -29,12 +29,12 @@ Findings of the first review
      - A1's reset was in no budget. At 16 uA it leaves 14 mV of a 0.5 V step, so gain error and linearity both fail.
      - serious
      - Reset from the rise of phi3 to the fall of phi1e (about 250 ns), at least 5 V/us, residual under 0.2 % of the step.
-     - Partly. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` (at most 1 mV) at the 11 op-amp corners on the extracted op-amp, bias block and switch, with ``vcds`` and ``o1`` precharged in phi3: at worst -0.63 mV at ss_85, and -0.76 mV at ff_27_slowpassives in the crossings (``doc/opamp.md``, ``reports/crossings.md``). The sweep bench is not built (``channel:spec:*``).
+     - Partly. ``benches/opamp/reset.sp`` holds our row ``reset_residual`` (at most 1 mV) at the 11 op-amp corners on the extracted op-amp, bias block and switch, with ``vcds`` and ``o1`` precharged in phi3: at worst -0.63 mV at ss_85, and -0.76 mV at ff_27_slowpassives in the crossings (``doc/opamp.md``, ``reports/crossings.md``). In the channel, ``benches/channel/settling.sp`` against the same deck on phases four times slower leaves A1's reset level 1.03 mV low after a period at 1.4 V at ss_0 and 0.54 mV low after 0.4 V at ss_85, which reads as +0.15 and -0.17 % of gain; the sweep holds ``gain_error`` at -0.22 % at worst (ss_85) and ``linearity`` at 0.074 % of span at worst (ff_0) on the schematic (``doc/channel.md``, Settling at the slow corners). The rows on the extraction wait for the channel's layout (``channel:spec:gain_error``, ``channel:spec:linearity``).
    * - 4
      - A2 with a feedback factor of 1/3 does not settle to 0.05 % in the transfer phase.
      - serious
      - Cr across C4 in the transfer raises the feedback factor to about 0.6, both op-amps at 4.5 MHz or more.
-     - Partly. The loop-gain rows hold at the 11 op-amp corners on the extraction, with a unity-gain frequency of 4.67 MHz at least (ss_0) and a phase margin of 60.4 degrees at least (ff_0), and ``signoff run signoff/opamp.toml`` ends on SIGNOFF PASS (``doc/opamp.md``). The sweep is not built (``channel:spec:*``).
+     - Partly. The loop-gain rows hold at the 11 op-amp corners on the extraction, with a unity-gain frequency of 4.67 MHz at least (ss_0) and a phase margin of 60.4 degrees at least (ff_0), and ``signoff run signoff/opamp.toml`` ends on SIGNOFF PASS (``doc/opamp.md``). ``benches/channel/settling.sp`` at ss_85 and ss_0 finds A2's summing node within 0.05 mV of the same deck on phases four times slower at the end of the transfer, so A2 settles there. The sweep reads -0.219 % of gain and 0.027 % of span at ss_85, +0.076 % and 0.093 % at ss_0, on the channel's schematic (``doc/channel.md``, Sweep). The rows on the extraction wait for the channel's layout (``channel:spec:gain_error``, ``channel:spec:linearity``).
    * - 5
      - With C3 reset to vcm, A1's offset and flicker noise reach the output at gain one.
      - moderate
@@ -141,7 +141,7 @@ After the op-amp and the bias block landed as schematics, the remaining plan was
      - A2 settles behind A1 in the transfer, 0.074 % left at ss_0 against the 0.02 % that each was given.
      - moderate
      - The budget counts the cascade, and a channel run of the reset and transfer with the real switches at ss_0 comes early.
-     - Not built yet (``release3:cds_sclp``, ``channel:spec:*``).
+     - ``benches/channel/settling.sp`` at ss_0 and ss_85 against the same deck on phases four times slower: both summing nodes stand within 0.06 mV of the slow runs' at the end of the transfer, so A2 behind A1 leaves no part that matters, and the 0.074 % does not appear. What remains is A1's reset level, which moves with the previous output and reads as +0.15 % of gain at ss_0 and -0.17 % at ss_85, past the 0.07 % budgeted but within the 1 % row. The sweep reads +0.076 % of gain at ss_0 and -0.219 % at ss_85 (``doc/channel.md``, Sweep and Settling at the slow corners). The rows on the extraction wait for the channel's layout (``channel:spec:gain_error``, ``channel:spec:linearity``).
    * - 4
      - The reference-side NMOS cascode m3 sits at the edge of saturation at ss_0 (55 mV across it, vdsat 65 mV), which also gives the 41.8 dB PSRR at ff_85 and 1.62 V.
      - serious

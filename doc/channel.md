@@ -85,6 +85,46 @@ The settings were chosen on the supply bench at tt_27 against the tight run. The
 
 The row `supply_current` is at most 80 uA. The three CI corners are from `signoff sim signoff/channel.toml supply --schematic`, which took 345 CPU seconds for the three, and the ff_85 row from the same with `--corner ff_0 --at temp=85` (ff with low resistors and capacitors at 85 C, the op-amp configuration's ff_85), both on the work tree over commit e70113b with the settings at reltol 1e-4, as committed next. The estimate is the channel column of the supply table in `reports/opamp_sizing.md`, the blocks' own benches summed: two op-amp shares, the trim DAC at its worst code and 14 switches' clock current at ff_85. The channel reads 0.2 uA under it at ff_85, where the issue allowed 2 uA. The DAC at codes 42 and 21 draws less than at its worst code, and the clock current of the ff_85 switch is counted at every corner of the estimate, so the channel reads lower than the estimate elsewhere too.
 
+## Sweep
+
+`benches/channel/sweep.sp` holds the trim code at 32, where the DAC's output sits at `vcm` and Ct adds nothing, and steps `vin` from 0.35 V to 0.4 V after 14 settling periods, then 20 more times by 50 mV to 1.4 V, 6 periods a step. Each step is a 5 ns ramp 15 ns into a period, after the fall of phi1 and before the rise of phi2, so C1's bottom plate is on `vcm` while `vin` moves. In the last period of each step the deck prints `vin` and A1's output `vcds` at the fall of phi2 and `vout` at the fall of phi1. `benches/channel/sweep.py` checks the run's phases, requires the 21 steps at 0.4 V plus 50 mV each within 0.1 mV, fits the least-squares line of `vout` against `vin`, and prints its slope against +1 as `gain_error_pct` and the largest deviation from it in % of the input span as `inl_pct_span`, with both op-amps' outputs at the two ends. `tests/test_channel_sweep.py` holds the script with a hand line of known slope and offset, a bowed line, cases just inside and just past 1 % of gain and 0.5 % of span of both signs, two deviations of unequal size in both orders, and a missing step, a step past the last, a step off its input and garbled records, which fail.
+
+| corner | `gain_error_pct` | `inl_pct_span` | worst at `vin` | output at `vcm` (mV off) | A1 out at 0.4 / 1.4 V in | A2 out at 0.4 / 1.4 V in |
+|---|---|---|---|---|---|---|
+| tt_27 | -0.082 | 0.053 | 0.95 V | +0.96 | 1.4006 / 0.4012 V | 0.4016 / 1.4011 V |
+| ss_85 | -0.219 | 0.027 | 0.95 V | +0.66 | 1.4004 / 0.4020 V | 0.4017 / 1.3997 V |
+| ff_0 | -0.118 | 0.074 | 0.95 V | +1.73 | 1.4009 / 0.4019 V | 0.4026 / 1.4018 V |
+| ss_0 | +0.076 | 0.093 | 0.40 V | -0.48 | 1.4013 / 0.4004 V | 0.3982 / 1.3995 V |
+| tt_27, 12 periods a step | -0.081 | 0.054 | 0.95 V | +1.74 | 1.4006 / 0.4012 V | 0.4024 / 1.4018 V |
+
+The rows `gain_error` (within 1 %) and `linearity` (at most 0.5 % of span) hold on the schematic at the three CI corners with at least 0.78 % and 0.42 % to spare. The three CI corners are from `signoff sim signoff/channel.toml sweep --schematic`, the ss_0 row from the same with `--corner ss_85 --at temp=0` and the last row with `--corner tt_27 --at per=12`, on the work tree over commit 6915847 with the sweep as committed next in 8c955a3. Every run passed the phase check on all its periods. Both op-amps stay 0.40 to 1.40 V at the ends of the sweep, where they swing furthest.
+
+At 12 periods a step the gain error moves by 0.0013 % and the linearity by 0.0006 %, within the 0.02 % allowed, while the output at `vcm` moves by 0.78 mV: that is the part of each 50 mV step left after 6 periods (50 mV times 0.5 to the 6th), the same at every step, which the line takes as an offset. The phase vector was lengthened from 250 to 300 us for the 12-period run (266 us).
+
+At tt_27 and ff_0 the deviation is a bow: the ends stand 0.24 to 0.69 mV above the line and the middle, near `vcm`, 0.53 to 0.74 mV below it. At ss_85 the bow is half as deep (0.27 mV below the line in the middle), and at ss_0 the worst point is the lowest input. A1's output, read against its own line, bows a fifth to a third as much, in the sense that reaches `vout` the same way, so most of the bow is made in the low-pass stage.
+
+## Settling at the slow corners
+
+`benches/channel/settling.sp` holds `vin` 0.5 V above or below `vcm` at code 32 for 20 periods, so that every transfer moves A1's output by 0.5 V and the low-pass stage has settled by the last. In that period it prints A1's reset level (`vcds` at the end of `rst` before it), `vcds` at the fall of phi2, `vout` at the fall of phi2e, `vout` at the fall of phi1 and both summing nodes at the fall of phi2e. The reference is the same deck on phases four times slower: plain ngspice runs of the deck that `signoff sim signoff/channel.toml settling --schematic --at dir=1,-1` wrote, with its d_source reading `build/rtl/phases.txt` with every time multiplied by 4 (by awk) and `scale = 4` for the stop time. There every phase lasts four times as long and both op-amps settle fully; the slow vector is not checked by the phase check. The runs are on the work tree over commit 8c955a3 with the deck as committed next (2a5074d); ss_0 is `--corner ss_85 --at temp=0`.
+
+Each figure is the run on the bench's phases less the run on the slow phases, in mV, with `vin` at 0.4 / 1.4 V:
+
+| corner | A1's reset level | A1 at the end of phi2 | A2 at the end of phi2e | summing node `x` | summing node `y` | gain, bench phases | gain, slow phases |
+|---|---|---|---|---|---|---|---|
+| ss_0 | -1.03 / -0.01 | +1.25 / +0.41 | -2.05 / -0.59 | -0.04 / +0.06 | +0.04 / -0.01 | +0.129 % | -0.023 % |
+| ss_85 | +0.03 / -0.54 | -0.31 / +0.74 | +0.55 / -1.25 | -0.04 / +0.04 | +0.03 / -0.02 | -0.205 % | -0.031 % |
+| tt_27 | +0.08 / -0.03 | 0.0 / +0.05 | +0.06 / -0.06 | -0.01 / +0.03 | -0.01 / +0.03 | -0.055 % | -0.042 % |
+
+The gains are the two-point slopes of `vout` at the end of phi1 between the two runs of each kind. Both summing nodes stand within 0.06 mV of the slow runs' at the end of phi2, so neither A1's transfer nor A2 following it leaves a part of its step that matters: the 0.074 % that the Budgets section feared for A2 behind A1 at ss_0 does not appear. What the bench's phases leave is A1's reset level, which depends on where `vcds` stood before the reset: 1.03 mV low after a period at 1.4 V at ss_0 and 0.54 mV low after 0.4 V at ss_85. The charge transfer carries that error into the CDS output and the low-pass stage to `vout`, so the gain error that the settling implies is the difference of the two gains, +0.15 % at ss_0 and -0.17 % at ss_85, against the budget's 0.07 %. The budget is exceeded by a term it did not count, A1's reset rather than the transfer, and the sweep still holds the 1 % row with 0.78 % to spare at ss_85. The op-amp's row `reset_residual` holds the residual of this reset under 1 mV at the op-amp corners (`doc/opamp.md`).
+
+## Gain against a hand figure
+
+At tt_27 the hand figure is `(C1/C2)(C3/Cr) / ((1 + (C1 + C2 + Ct)/(C2 A1)) (1 + (C3 + Cr)/(Cr A2)))`. The ratio rows of the extracted arrays give C1/C2 = 1 - 0.0242 % and C3/Cr = 1 + 0.0358 % (`signoff sim signoff/primitives.toml caparray caparray_lp --corner tt_27`), and the op-amp's DC gain is 115.65 dB on the extraction and on the schematic (`signoff sim signoff/opamp.toml loopgain --corner tt_27`), so each op-amp takes 0.0003 % and the hand figure is +0.011 %. The sweep runs on the channel's schematic, whose arrays read exact ratios (`--schematic`), and there the hand figure is -0.001 %. The sweep reads -0.082 %, and -0.056 % between its two end points, so it stands 0.08 to 0.09 % below the hand figure, past the 0.05 % asked. The settling study shows that this part is static at tt_27: on the slow phases the gain is still -0.042 %. On the slow phases A1's summing node stands 0.05 mV apart at the two ends one tick before the end of phi2, which the CDS's noise gain of 2.06 makes 0.01 % of gain, and between the fall of phi2e and the fall of phi1, while only A2 and C4 hold the output, `vout` moves 0.22 mV more at 1.4 V than at 0.4 V on the slow phases (0.02 %). The remaining 0.02 to 0.05 % was not traced to a device. It is listed as `tests:channel_gain_hand`.
+
+## CDS capacitor doubled
+
+`tests/faults/cds_cap_doubled.patch` is a deliberate test bug that gives C1 32 units against C2's 16 in `caparray_cds`, on a 7 by 7 core, in the netlist and the layout. The hand figure of the gain is then C1/C2 = 2, a gain error of +100 %, which the outputs cannot reach: both op-amps run into the rails at the two ends of the sweep (A1 0.005 to 1.789 V). It is a `[[fault]]` of `signoff/channel.toml` with `fails = "spec:gain_error"`, and signoff runs that row on the patched channel's schematic, because the channel has no layout yet. `signoff run signoff/channel.toml --only faults` on the work tree over commit 6915847 caught it on `gain_error/schematic` at 92.9 to 94.0 % at the three corners (the sweep as committed next).
+
 ## Short steps
 
 The rate study's deck, with phasegen in d_cosim on a d_osc and its phases through a dac_bridge, stopped on "Timestep too small" at 15.9948 us whenever its longest step was 1 ns. We ran that deck again (plain ngspice runs of the deck that `signoff sim signoff/channel.toml rate --schematic --at tstep=1n` wrote at commit 77c1002, shortened to 17 us) and printed its last time points. The last accepted point is 15994.751 ns, where the phasegen outputs `rst` and `phi1e` change and their dac_bridge ramps begin. The next point did not converge. ngspice then cut the step by 8 at every failed attempt, from 1 ns down to its least step (1e-11 times the longest step, 1e-20 s), and Newton did not converge there either, so it gave up. The step in the message, 1.25e-21 s, is that least step over 8. The node that the message names is only the worst of the last iteration: it moved to `vin`'s branch when `vdac` got 1 kohm in series or when Ct's DAC switch was tied to `vcm`.

@@ -29,8 +29,11 @@ The channel is now one cell, and its benches share `benches/channel/settings.sp`
 | `rate.sp`, 62 periods, trnoise step 1 ns | tt_27 | 62.1 | 293240 | 1376.7 | 22.17 |
 | `supply.sp`, two codes of 16 periods, three corners | all three | 96.6 | | 344.6 | 3.57 |
 | `supply.sp`, `tight = 1`, plain ngspice (the settings study) | tt_27 | 32.2 | | about 390 | about 12 |
+| `sweep.sp`, 21 steps of 6 periods, three corners | all three | 420.3 | | 1079.0 | 2.57 |
+| `sweep.sp`, 21 steps of 6 periods (`--corner ss_85 --at temp=0`) | ss_0 | 140.1 | | 290.7 | 2.07 |
+| `sweep.sp`, 21 steps of 12 periods (`--at per=12`) | tt_27 | 266.1 | | 550.4 | 2.07 |
 
-The rate deck reads its own CPU time, and the supply runs were timed from outside `signoff sim`. The 62-period runs shared the 8 cores with eight others and the rest with one to four, on the work tree over commit e70113b as committed next (`doc/channel.md` gives every corner of the 62-period runs). All are on the channel's schematic, because it has no layout yet.
+The rate deck reads its own CPU time, and the supply runs were timed from outside `signoff sim`. The 62-period runs shared the 8 cores with eight others and the rest with one to four, on the work tree over commit e70113b as committed next (`doc/channel.md` gives every corner of the 62-period runs). All are on the channel's schematic, because it has no layout yet. The sweep runs were timed from outside `signoff sim` on the work tree over commit 6915847, the three corners together while four to seven other runs shared the cores, and the other two with two to four. Why the sweep runs faster per microsecond than the rate deck was not studied.
 
 The CI time section's table, at 3.6 CPU seconds per microsecond for the sweep, trim, supply and fault runs and 22 for the noise bench at a 1 ns trnoise step:
 
@@ -43,7 +46,7 @@ The CI time section's table, at 3.6 CPU seconds per microsecond for the sweep, t
 | faults | 260 | 5 | 16 |
 | channel benches | 2270 | 58 | 214 |
 
-With the 32 CPU-minutes of the other parts the CI run would need about 250 CPU-minutes against its 120, so the channel's records do not fit as planned. Two things set the gap: reltol 1e-4 in place of 1e-3, and the noise step, where each of the trnoise source's breakpoints restarts the integration (4.7 points a nanosecond). The extraction's rate is not measured yet. `tests/test_channel_rate.py` keeps the budget as an expected failure (`tests:channel_rate` in `signoff/pending`).
+The sweep as built is 420 us for its three corners and took 18 CPU-minutes, and its fault, the doubled CDS capacitor, runs the same three sweeps again, where the plan gave all faults 260 us. With the 32 CPU-minutes of the other parts the CI run would need about 250 CPU-minutes against its 120, so the channel's records do not fit as planned. Two things set the gap: reltol 1e-4 in place of 1e-3, and the noise step, where each of the trnoise source's breakpoints restarts the integration (4.7 points a nanosecond). The extraction's rate is not measured yet. `tests/test_channel_rate.py` keeps the budget as an expected failure (`tests:channel_rate` in `signoff/pending`).
 
 ## Rate study before the channel cell
 
