@@ -1,19 +1,19 @@
 # CI time
 
-CPU and wall time of each part of `.ci/run`, which writes this table to `build/reports/cpu.md` on every run. The figures below are that file from the CI run on a clean clone of commit 9e319b0 with an empty HOME, on this machine's 8 cores, copied here unchanged.
+CPU and wall time of each part of `.ci/run`, which writes this table to `build/reports/cpu.md` on every run. The figures below are that file from the CI run on a clean clone of commit 09f129d with an empty HOME, on this machine's 8 cores, copied here unchanged.
 
 | part | CPU seconds | wall seconds |
 |---|---|---|
-| install | 12.0 | 12.3 |
-| layouts | 6.4 | 7.0 |
-| models | 20.6 | 21.2 |
-| test | 800.8 | 569.5 |
-| checks | 10.6 | 10.5 |
-| signoff primitives | 107.3 | 26.1 |
-| signoff opamp | 289.0 | 52.3 |
-| signoff channel | 406.9 | 70.6 |
+| install | 16.1 | 16.6 |
+| layouts | 8.7 | 8.8 |
+| models | 25.7 | 26.0 |
+| test | 955.8 | 670.7 |
+| checks | 16.4 | 16.8 |
+| signoff primitives | 138.3 | 36.5 |
+| signoff opamp | 291.0 | 53.0 |
+| signoff channel | 2499.8 | 668.1 |
 
-The whole run took about 27 CPU-minutes, against the 120 CPU-minutes that CI may take on two cores. The models part compiles the phase generator, the trim search and the trim study's top with Verilator. The test part runs the primitive, op-amp and DAC benches, 40 mismatch samples of the loop gain on the schematic, the extraction of the test variants, the Icarus testbenches, and the channel's d_cosim benches (the phase gap, the trim search from 1.4 V and the 20 us rate deck). The channel's sign-off runs DRC, LVS and extraction of its six cells, the DNL rows over 3 corners and 10 samples, the phase gap row, the DAC's centroid fault and the supply bench on the channel's schematic at the three corners. The channel's sweep, trim, noise and fault benches, which take most of the budget, are not built yet.
+The whole run took about 66 CPU-minutes, against the 120 CPU-minutes that CI may take on two cores. The models part compiles the phase generator, the trim search and the trim study's top with Verilator. The test part runs the primitive, op-amp and DAC benches, 40 mismatch samples of the loop gain on the schematic, the extraction of the test variants, the Icarus testbenches, the channel's supply bench at tt_27 with its tight run, and the channel's d_cosim benches (the phase gap, the trim search from 1.4 V and the 20 us rate deck). The channel's sign-off runs DRC, LVS and extraction of its six cells, the DNL rows over 3 corners and 10 samples, the phase gap row, the DAC's centroid fault, and on the channel's schematic at the three corners the supply bench, the sweep and the sweep again with the doubled CDS capacitor, which together take most of its 42 CPU-minutes. The channel's trim and noise benches and the stuck-bit fault are not built yet.
 
 ## Channel at the bench settings
 
