@@ -119,7 +119,7 @@ The gains are the two-point slopes of `vout` at the end of phi1 between the two 
 
 ## Gain against a hand figure
 
-At tt_27 the hand figure is `(C1/C2)(C3/Cr) / ((1 + (C1 + C2 + Ct)/(C2 A1)) (1 + (C3 + Cr)/(Cr A2)))`. The ratio rows of the extracted arrays give C1/C2 = 1 - 0.0242 % and C3/Cr = 1 + 0.0358 % (`signoff sim signoff/primitives.toml caparray caparray_lp --corner tt_27`), and the op-amp's DC gain is 115.65 dB on the extraction and on the schematic (`signoff sim signoff/opamp.toml loopgain --corner tt_27`), so each op-amp takes 0.0003 % and the hand figure is +0.011 %. The sweep runs on the channel's schematic, whose arrays read exact ratios (`--schematic`), and there the hand figure is -0.001 %. The sweep reads -0.082 %, and -0.056 % between its two end points, so it stands 0.08 to 0.09 % below the hand figure, past the 0.05 % asked. The settling study shows that this part is static at tt_27: on the slow phases the gain is still -0.042 %. On the slow phases A1's summing node stands 0.05 mV apart at the two ends one tick before the end of phi2, which the CDS's noise gain of 2.06 makes 0.01 % of gain, and between the fall of phi2e and the fall of phi1, while only A2 and C4 hold the output, `vout` moves 0.22 mV more at 1.4 V than at 0.4 V on the slow phases (0.02 %). The remaining 0.02 to 0.05 % was not traced to a device. It is listed as `tests:channel_gain_hand`.
+At tt_27 the hand figure is `(C1/C2)(C3/Cr) / ((1 + (C1 + C2 + Ct)/(C2 A1)) (1 + (C3 + Cr)/(Cr A2)))`. The ratio rows of the extracted arrays give C1/C2 = 1 - 0.0242 % and C3/Cr = 1 + 0.0358 % (`signoff sim signoff/primitives.toml caparray caparray_lp --corner tt_27`), and the op-amp's DC gain is 115.65 dB on the extraction and on the schematic (`signoff sim signoff/opamp.toml loopgain --corner tt_27`), so each op-amp takes 0.0003 % and the hand figure is +0.011 %. The sweep runs on the channel's schematic, whose arrays read exact ratios (`--schematic`), and there the hand figure is -0.001 %. The sweep reads -0.082 %, and -0.056 % between its two end points, so it stands 0.08 to 0.09 % below the hand figure, past the 0.05 % asked. The settling study shows that this part is static at tt_27: on the slow phases the gain is still -0.042 %. A probe of that slow run (the same plain ngspice deck with more measures, `vin` at 0.4 and 1.4 V, on the work tree over commit a8fa2b7) finds where it comes from. 20 ns before the fall of phi2e A1's output stands at 0.39999 and 1.39999 V, a step of 1.00000 V between the two, and both summing nodes at `vcm` within 3 uV, so A1's output is exact there; its reset levels before the two differ by 0.07 mV (0.007 %). When the two switches on `y` open at the fall of phi2e, `y` jumps by 0.24 mV with `vout` at 1.4 V and by 0.11 mV at 0.4 V, and A2 brings it back by moving `vout`; up to the end of phi1 `vout` falls by 0.43 and 0.20 mV. So the charge that the island of `y` and C4 takes in the hold depends on the output, by 0.23 mV of `vout` between the ends of the sweep (0.023 % of gain). The low-pass stage integrates that charge every period, so it counts once in the settled level before the fall of phi2e (-0.025 % against A1's step) and once more in the fall before the read. Together that is the -0.042 %. The hand figure has no term for it, and the miss of the 0.05 % asked is listed as `tests:channel_gain_hand`. The least-squares line stands 0.027 % below the two end points because of the bow, and the bench's phases add 0.013 % of settling at tt_27.
 
 ## CDS capacitor doubled
 
