@@ -18,7 +18,7 @@ RINGS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-rings)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alglayoutkit -name '*.py')
 
-.PHONY: all install layouts models checks check-centroid check-dummies check-rings signoff signoff-opamp crossings test clean
+.PHONY: all install layouts models checks check-centroid check-dummies check-rings signoff signoff-opamp crossings trim-low-supply test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -108,6 +108,11 @@ signoff-opamp: layouts
 crossings: layouts
 	status=0; signoff run signoff/primitives_crossings.toml || status=1; \
 	signoff run signoff/opamp_crossings.toml || status=1; exit $$status
+
+# second plan review, case 5: 40 mismatch samples at 1.62 V with baselines of +30 and -30 mV, on
+# the schematic until the channel is laid out; outside CI
+trim-low-supply: layouts models
+	signoff sim signoff/channel.toml trim --schematic --corner tt_27 --samples 40 --at vdd=1.62 --at baseline=0.03,-0.03
 
 test: install layouts models
 	$(PY) -m pytest -q tests
