@@ -24,7 +24,7 @@ Findings of the first review
      - A comparator search ends 0 to 1 LSB off, and 6 to 7 cycles a bit leave part of the previous trial, so the residual reaches -2.6 mV against the 2 mV row.
      - serious
      - Threshold half an LSB up, 8 cycles a bit and 6 more at the end, baselines at codes 42.3 and 20.7.
-     - Not built yet: the search pytest against the behavioural model and the trim bench (``release3:trimsearch``, ``channel:spec:*``).
+     - ``rtl/tb_trimsearch.v`` ends on every target code from 0 to 63. ``benches/channel/trim.sp`` runs the search through d_cosim on the channel's schematic: the two searches end on the nearest codes at tt_27, ss_85 and ff_0 with at most 0.69 mV left (ss_85), and the 10 mismatch samples leave -0.60 to +0.52 mV, so ``residual_offset/schematic`` and ``residual_offset_mismatch/schematic`` hold. ``benches/review/trim_msb.py``, fed with the extracted DAC's levels and the channel's offset, ends on the bench's codes at tt_27 (``doc/channel.md``, Trim). The rows on the extraction wait for the channel's layout (``channel:spec:residual_offset``, ``channel:spec:residual_offset_mismatch``).
    * - 3
      - A1's reset was in no budget. At 16 uA it leaves 14 mV of a 0.5 V step, so gain error and linearity both fail.
      - serious
@@ -101,7 +101,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - From a 1.4 V output the low-pass stage still carries 1.95 mV after the MSB's 8 cycles, so the MSB is cleared and the search ends at code 31, -2.66 mV.
      - holds in the model
      - The MSB gets 16 cycles. The trim bench starts one search from vin = 1.4 V with a baseline whose ideal code is near 32.5.
-     - ``benches/review/trim_msb.py`` in ``tests/test_review_cases.py`` (code 31 and -2.66 mV with 8 cycles, code 33 and +0.86 mV with 16). ``rtl/trimsearch.v`` runs through d_cosim in ``benches/channel/trim_msb.sp`` against a first-order model of the low-pass stage and the extracted trim DAC, and ends on the same codes at tt_27, +0.85 mV with 16 MSB cycles and -2.65 mV with 8 (``tests/test_trim_msb.py``). The channel's own trim bench with this third search is not built yet (``tests:review2_trim_msb_settling``).
+     - ``benches/review/trim_msb.py`` in ``tests/test_review_cases.py`` (code 31 and -2.66 mV with 8 cycles, code 33 and +0.86 mV with 16). ``rtl/trimsearch.v`` runs through d_cosim in ``benches/channel/trim_msb.sp`` against a first-order model of the low-pass stage and the extracted trim DAC, and ends on the same codes at tt_27, +0.85 mV with 16 MSB cycles and -2.65 mV with 8 (``tests/test_trim_msb.py``). On the channel, ``benches/channel/trim_full_scale.sp`` holds ``vin`` at 1.4 V for 16 periods and then searches a baseline of ideal code 32.4: the MSB decides 0.92 to 1.71 mV under the threshold, every CI corner ends at code 32 with at most 0.81 mV left, and our row ``residual_offset_full_scale`` holds on the schematic (``doc/channel.md``, Trim).
    * - 4
      - No bench ramps vdd from 0 V, so a dead start-up circuit in ``bias`` would pass every row.
      - holds by reading the plan
@@ -211,7 +211,7 @@ After the trim DAC, the phase generator and the trim search landed, the channel'
      - The third search from ``vin`` = 1.4 V was budgeted at 62 cycles, but the output needs 13 cycles to reach full scale.
      - moderate
      - 16 settling cycles before the third search.
-     - Not built yet: the channel's trim bench (``tests:review2_trim_msb_settling``).
+     - ``benches/channel/trim_full_scale.sp`` runs 16 periods at 1.4 V before the search starts, and the output then stands at 1.4005 to 1.4026 V at the three CI corners. Our row ``residual_offset_full_scale`` holds the search that follows within 2 mV on the schematic (``doc/channel.md``, Trim).
 
 Notes on the first landing
 --------------------------

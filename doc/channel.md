@@ -125,6 +125,60 @@ At tt_27 the hand figure is `(C1/C2)(C3/Cr) / ((1 + (C1 + C2 + Ct)/(C2 A1)) (1 +
 
 `tests/faults/cds_cap_doubled.patch` is a deliberate test bug that gives C1 32 units against C2's 16 in `caparray_cds`, on a 7 by 7 core, in the netlist and the layout. The hand figure of the gain is then C1/C2 = 2, a gain error of +100 %, which the outputs cannot reach: both op-amps run into the rails at the two ends of the sweep (A1 0.005 to 1.789 V). It is a `[[fault]]` of `signoff/channel.toml` with `fails = "spec:gain_error"`, and signoff runs that row on the patched channel's schematic, because the channel has no layout yet. `signoff run signoff/channel.toml --only faults` on the work tree over commit 6915847 caught it on `gain_error/schematic` at 92.9 to 94.0 % at the three corners (the sweep as committed next).
 
+## Trim
+
+`benches/channel/trim.sp` nulls the sensor baseline with `rtl/trimsearch.v` through d_cosim on the channel. The search is clocked by phi1 from the phases' d_source vector, so it is the deck's only Verilator model, and its code drives `d0` to `d5` through a dac_bridge with 1 ns edges. An ideal comparator in the deck (a B source into an adc_bridge) tells the search whether `vout` lies above `vcm` plus half an LSB (0.88 mV at 1.8 V), so the search rounds to the nearest code instead of truncating. A search takes 62 periods: 16 for the MSB, 8 for each other bit and 6 more after the last. The residual is `vout - vcm` at the fall of phi1 at which `done` rises.
+
+At a corner the deck runs two searches one after the other. The first starts at the fall of phi1 in period 1 with `vin` at a baseline whose ideal code at tt_27 is 42.3. The second starts in period 64, after `vin` has moved to the baseline of code 20.7 between the fall of phi1 and the rise of phi2. Both baselines count the channel's own offset of +1.33 mV at tt_27, so they are -19.41 and +18.56 mV. A mismatch sample stands for one chip calibrated once, so it runs the first search alone. signoff writes `.param MC_MM_SWITCH=1` into a sample's deck and 0 into a corner's, and the deck takes its count of searches and its stop time (63 or 126 periods) from it.
+
+The post script `benches/channel/trim.py` checks the run's phases and requires the count of searches that `SIGNOFF_SEED` implies (empty at a corner, the seed in a sample). Each search must end 62 periods after its start on a whole code. The script prints the residual of larger magnitude as `residual_offset_mv`, with each search's code and residual. `tests/test_channel_trim.py` holds the script with unequal residuals of both signs in both orders, residuals just inside and just past 2 mV of both signs, a search that never ends or ends a period early or late, a code never printed or off the codes, the wrong count of searches, and missing, repeated or garbled records, which fail.
+
+| corner | code, baseline of 42.3 | residual (mV) | code, baseline of 20.7 | residual (mV) | `residual_offset_mv` |
+|---|---|---|---|---|---|
+| tt_27 | 42 | -0.493 | 21 | +0.540 | +0.540 |
+| ss_85 | 42 | -0.685 | 21 | +0.495 | -0.685 |
+| ff_0 | 42 | +0.191 | 20 | -0.538 | -0.538 |
+| tt_27, 10 samples | 41 to 44 | -0.603 to +0.518 | | | -0.603 to +0.518 |
+
+The rows `residual_offset` and `residual_offset_mismatch` (within 2 mV) hold on the schematic with 1.3 mV to spare. Every residual lies within half an LSB, as a rounding search on a DAC of 0.01 LSB DNL must leave it. At ff_0 the channel's offset is larger, so the second baseline's nearest code is 20. The figures are from `signoff sim signoff/channel.toml trim --schematic` with `--corner tt_27` (the corner and its 10 samples), `--corner ss_85` and `--corner ff_0`, on the work tree over commit 7f27331 with the bench as committed next in dedb030. With `--corner` signoff also ran the 10 samples at ss_85 and ff_0, which no row asks for, and those runs were stopped.
+
+### Against the model of the search
+
+`benches/review/trim_msb.py` runs the same search on a discrete-time model of the low-pass stage (a pole of 0.5 a period and a gain of one). Fed with the extracted DAC's 64 levels at tt_27 (`dnl.dat` of `signoff sim signoff/channel.toml dnl --corner tt_27`, same work tree) and the channel's own offset of +1.33 mV, it ends on the bench's codes:
+
+| search | model, code | model, residual (mV) | bench, code | bench, residual (mV) |
+|---|---|---|---|---|
+| baseline of 42.3 | 42 | -0.509 | 42 | -0.493 |
+| baseline of 20.7 | 21 | +0.555 | 21 | +0.540 |
+| from 1.4 V, baseline of 32.4 | 32 | -0.708 | 32 | -0.694 |
+| from 1.4 V, 8 MSB periods | 31 | -2.449 | | |
+
+The offset is the mean of the two searches' end points at tt_27, `vout - vin - (vdac - vcm)/16` with the extracted DAC's level at the final code, which read +1.346 and +1.315 mV. The model's commands are `python3 benches/review/trim_msb.py --levels dnl.dat --offset-mv 1.33 --baseline-mv B --start V` with the bench's baseline and output at each start.
+
+### From full scale
+
+The review's case of a search that follows a full-scale output is `benches/channel/trim_full_scale.sp`, with the row of our own `residual_offset_full_scale` (within 2 mV) at the three corners. The deck holds `vin` at 1.4 V for 16 periods while `start` stays high, so the search restarts at every fall of phi1 and keeps the DAC at code 32, and the output reaches 1.40 V. In period 16 `vin` moves to a baseline of -2.03 mV, whose ideal code at tt_27 is 32.4, and the search starts there. Its MSB decides 16 periods later with the code at 32, where the output should stand 0.9 LSB (1.58 mV) under the threshold. An output left that much high from full scale would clear the MSB, and the search would end at 31. After 16 periods 7.6 uV of the 0.5 V step is left (0.5 V times 0.5 to the 16th), after 8 periods 1.95 mV. The deck prints the output at the start and at the MSB's decision against the threshold, and `trim.py full_scale` prints the one search's residual as `residual_offset_mv`.
+
+| corner | `vout` at the start (V) | `vout` less the threshold at the MSB's decision (mV) | code | `residual_offset_mv` |
+|---|---|---|---|---|
+| tt_27 | 1.4019 | -1.596 | 32 | -0.694 |
+| ss_85 | 1.4005 | -1.712 | 32 | -0.809 |
+| ff_0 | 1.4026 | -0.917 | 32 | -0.011 |
+
+The 1.95 mV that 8 periods would leave is more than the margin at every corner, and least at ff_0 (0.92 mV). The figures are from `signoff sim signoff/channel.toml trim_full_scale --schematic --samples 0` on the same work tree. A first run at tt_27 with a baseline of -2.20 mV (ideal code 32.50) ended at code 33 with +0.87 mV, 4 uV under the threshold at the last bit, where the model ended at 32 with -0.88 mV. That baseline put the last bit on its rounding edge, so it was moved by 0.1 LSB, which keeps the MSB's margin under the 1.95 mV of 8 periods.
+
+### Stuck DAC bit
+
+`tests/faults/dac_bit3_stuck.patch` is a deliberate test bug that ties `d3` of the DAC to `vss` inside the channel. The DAC then reaches only the levels of codes without bit 3 (0 to 7, 16 to 23, 32 to 39, 48 to 55). The search keeps every trial whose level leaves the output under the threshold, so on the baseline of 42.3 it ends at code 47 with the DAC at level 39, 3.3 LSB under the ideal code, which leaves -5.8 mV. The baseline of 20.7 does not need the bit: the search ends at code 29 with the DAC at level 21 and the clean residual. A run of the patched channel read:
+
+| corner | code, baseline of 42.3 | residual (mV) | code, baseline of 20.7 | residual (mV) |
+|---|---|---|---|---|
+| tt_27 | 47 | -5.767 | 29 | +0.540 |
+| ss_85 | 47 | -5.929 | 29 | +0.503 |
+| ff_0 | 47 | -5.086 | 28 | -0.521 |
+
+At tt_27 the hand figure is (39 - 42.28) times 1.758 mV, -5.77 mV. The fault is a `[[fault]]` of `signoff/channel.toml` with `fails = "spec:residual_offset"`, which signoff runs on the patched channel's schematic. The table is from `signoff run --only faults` on a copy of `signoff/channel.toml` that held this fault alone, on the same work tree, and that run was stopped after the patched runs, during the clean ones.
+
 ## Short steps
 
 The rate study's deck, with phasegen in d_cosim on a d_osc and its phases through a dac_bridge, stopped on "Timestep too small" at 15.9948 us whenever its longest step was 1 ns. We ran that deck again (plain ngspice runs of the deck that `signoff sim signoff/channel.toml rate --schematic --at tstep=1n` wrote at commit 77c1002, shortened to 17 us) and printed its last time points. The last accepted point is 15994.751 ns, where the phasegen outputs `rst` and `phi1e` change and their dac_bridge ramps begin. The next point did not converge. ngspice then cut the step by 8 at every failed attempt, from 1 ns down to its least step (1e-11 times the longest step, 1e-20 s), and Newton did not converge there either, so it gave up. The step in the message, 1.25e-21 s, is that least step over 8. The node that the message names is only the worst of the last iteration: it moved to `vin`'s branch when `vdac` got 1 kohm in series or when Ct's DAC switch was tied to `vcm`.

@@ -25,4 +25,4 @@ The second plan review found that with 8 cycles for the MSB, a search that start
 | 16 | 33 | +0.858 | 33 | +0.850 |
 | 8 | 31 | -2.658 | 31 | -2.650 |
 
-The model is `benches/review/trim_msb.py` with an ideal DAC. The d_cosim figures are from `signoff sim signoff/channel.toml trim_msb --corner tt_27` on the extracted DAC, as `tests/test_trim_msb.py` ran it in the CI run on a clean clone of commit 1e14750, and `tests/test_trim_msb.py` holds the codes equal and the residuals within 0.05 LSB of the model. The channel's own trim bench, with this third search at the corners, is not built yet.
+The model is `benches/review/trim_msb.py` with an ideal DAC. The d_cosim figures are from `signoff sim signoff/channel.toml trim_msb --corner tt_27` on the extracted DAC, as `tests/test_trim_msb.py` ran it in the CI run on a clean clone of commit 1e14750, and `tests/test_trim_msb.py` holds the codes equal and the residuals within 0.05 LSB of the model. The channel's own benches, `benches/channel/trim.sp` and this third search in `benches/channel/trim_full_scale.sp`, are in `doc/channel.md` (Trim).
