@@ -111,7 +111,7 @@ A second reading of the plan raised five cases. Each was checked with the shorte
      - C3 and Cr are reset to vcm but meet Y at vcm + Vos2, so charge balance gives ``vout = vin + 2 Vos2``, and no run checks the trim range against it at 1.62 V.
      - holds by charge balance
      - A2 is sized so that 2 Vos2 plus charge injection stays within 13 mV at 3 sigma, and a characterisation run of mismatch samples at 1.62 V uses baselines of +-30 mV.
-     - Not built yet (``tests:review2_a2_offset_trim``).
+     - ``make trim-low-supply`` runs the channel's trim bench on 40 mismatch samples at 1.62 V with baselines of +30 and -30 mV, outside CI. On the schematic every sample ends within 0.85 mV, the channel's offset has a sigma of 2.15 mV (-5.03 to +4.16 mV), and the sample that needs the most trim at -30 mV ends at code 58 of 63 (``doc/channel.md``, Trim).
 
 Findings of the third reading
 -----------------------------

@@ -167,6 +167,19 @@ The review's case of a search that follows a full-scale output is `benches/chann
 
 The 1.95 mV that 8 periods would leave is more than the margin at every corner, and least at ff_0 (0.92 mV). The figures are from `signoff sim signoff/channel.toml trim_full_scale --schematic --samples 0` on the same work tree. A first run at tt_27 with a baseline of -2.20 mV (ideal code 32.50) ended at code 33 with +0.87 mV, 4 uV under the threshold at the last bit, where the model ended at 32 with -0.88 mV. That baseline put the last bit on its rounding edge, so it was moved by 0.1 LSB, which keeps the MSB's margin under the 1.95 mV of 8 periods.
 
+### At 1.62 V
+
+A2's offset reaches the output doubled, and at 1.62 V the trim reaches only +43.4 mV (code 63), so a -30 mV baseline leaves 13.4 mV for the channel's own offset. `make trim-low-supply` runs the trim bench on 40 mismatch samples at tt_27 and 1.62 V with baselines of +30 and -30 mV, one search a sample (`signoff sim signoff/channel.toml trim --schematic --corner tt_27 --samples 40 --at vdd=1.62 --at baseline=0.03,-0.03`). The LSB is 1.58 mV there. The channel's own offset of each sample is `vout - vin - (vdac - vcm)/16` at the final code, with the DAC's ideal level `1.62 V x code / 64`.
+
+| baseline | final codes | residual (mV) | channel's offset, mean and sigma (mV) | channel's offset, least and greatest (mV) |
+|---|---|---|---|---|
+| -30 mV | 52 to 58 | -0.716 to +0.849 | +0.30, 2.15 | -5.03 to +4.16 |
+| +30 mV | 14 to 20 | -0.783 to +0.651 | +0.34, 2.18 | -4.94 to +4.19 |
+| -30 mV, no mismatch | 54 | -0.654 | +0.17 | |
+| +30 mV, no mismatch | 16 | -0.760 | +0.18 | |
+
+Every sample holds within 2 mV, with 1.15 mV to spare. The samples share their seeds between the two baselines, so each offset appears twice, and the two readings of a sample agree within 0.25 mV. At 3 sigma the channel's offset reaches 6.8 mV against the 13 mV that the Budgets section allows, and the sample that needs the most trim at -30 mV takes 35.0 mV of the 43.4 mV, 5 codes under the top. The run was on the work tree over commit 7f27331 with the bench as committed next in dedb030, and took 230 CPU-minutes for the 80 samples and the two runs without mismatch on the 8 cores.
+
 ### Stuck DAC bit
 
 `tests/faults/dac_bit3_stuck.patch` is a deliberate test bug that ties `d3` of the DAC to `vss` inside the channel. The DAC then reaches only the levels of codes without bit 3 (0 to 7, 16 to 23, 32 to 39, 48 to 55). The search keeps every trial whose level leaves the output under the threshold, so on the baseline of 42.3 it ends at code 47 with the DAC at level 39, 3.3 LSB under the ideal code, which leaves -5.8 mV. The baseline of 20.7 does not need the bit: the search ends at code 29 with the DAC at level 21 and the clean residual. A run of the patched channel read:
