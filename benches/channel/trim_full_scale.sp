@@ -22,18 +22,7 @@ vfirst first 0 {first}
 vin vin 0 pwl(0 {full_scale} {first * 1u + 15n} {full_scale} {first * 1u + 20n} {vcm + baseline})
 vstart start_a 0 pwl(0 {vdd} {first * 1u + 0.5u} {vdd} {first * 1u + 0.501u} 0)
 
-* comparator half an LSB above vcm, so the search rounds
-vthreshold threshold 0 {vcm + lsb / 2}
-babove above_a 0 v={v(vout) > v(threshold) ? 1 : 0}
-ainputs [start_a above_a] [start above] tobit
-.model tobit adc_bridge(in_low=0.5 in_high=0.5)
-
-* the search, clocked by phasegen's phi1
-asearch [p1 start above] [s5 s4 s3 s2 s1 s0 sdone] null search
-.model search d_cosim(simulation="$ROOT/build/rtl/trimsearch.so")
-acode [s0 s1 s2 s3 s4 s5 sdone] [d0 d1 d2 d3 d4 d5 done] tolevel
-.model tolevel dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
-bcode code 0 v={(32 * v(d5) + 16 * v(d4) + 8 * v(d3) + 4 * v(d2) + 2 * v(d1) + v(d0)) / vdd}
+.include $ROOT/benches/channel/search.sp
 
 xchannel vdd vss vin vcm vout phi1 phi1e phi2 phi2e phi3 rst d0 d1 d2 d3 d4 d5 vcm vcm channel
 cload vout 0 5p

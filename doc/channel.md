@@ -129,7 +129,7 @@ At tt_27 the hand figure is `(C1/C2)(C3/Cr) / ((1 + (C1 + C2 + Ct)/(C2 A1)) (1 +
 
 `benches/channel/trim.sp` nulls the sensor baseline with `rtl/trimsearch.v` through d_cosim on the channel. The search is clocked by phi1 from the phases' d_source vector, so it is the deck's only Verilator model, and its code drives `d0` to `d5` through a dac_bridge with 1 ns edges. An ideal comparator in the deck (a B source into an adc_bridge) tells the search whether `vout` lies above `vcm` plus half an LSB (0.88 mV at 1.8 V), so the search rounds to the nearest code instead of truncating. A search takes 62 periods: 16 for the MSB, 8 for each other bit and 6 more after the last. The residual is `vout - vcm` at the fall of phi1 at which `done` rises.
 
-At a corner the deck runs two searches one after the other. The first starts at the fall of phi1 in period 1 with `vin` at a baseline whose ideal code at tt_27 is 42.3. The second starts in period 64, after `vin` has moved to the baseline of code 20.7 between the fall of phi1 and the rise of phi2. Both baselines count the channel's own offset of +1.33 mV at tt_27, so they are -19.41 and +18.56 mV. A mismatch sample stands for one chip calibrated once, so it runs the first search alone. signoff writes `.param MC_MM_SWITCH=1` into a sample's deck and 0 into a corner's, and the deck takes its count of searches and its stop time (63 or 126 periods) from it.
+At a corner the deck runs two searches one after the other. The first starts at the fall of phi1 in period 1 with `vin` at a baseline whose ideal code at tt_27 is 42.3. The second starts in period 64, after `vin` has moved to the baseline of code 20.7 between the fall of phi1 and the rise of phi2. Both baselines count the channel's own offset of +1.3 mV at tt_27, so they are -19.41 and +18.56 mV. A mismatch sample stands for one chip calibrated once, so it runs the first search alone. signoff writes `.param MC_MM_SWITCH=1` into a sample's deck and 0 into a corner's, and the deck takes its count of searches and its stop time (63 or 126 periods) from it.
 
 The post script `benches/channel/trim.py` checks the run's phases and requires the count of searches that `SIGNOFF_SEED` implies (empty at a corner, the seed in a sample). Each search must end 62 periods after its start on a whole code. The script prints the residual of larger magnitude as `residual_offset_mv`, with each search's code and residual. `tests/test_channel_trim.py` holds the script with unequal residuals of both signs in both orders, residuals just inside and just past 2 mV of both signs, a search that never ends or ends a period early or late, a code never printed or off the codes, the wrong count of searches, and missing, repeated or garbled records, which fail.
 
