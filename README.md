@@ -20,7 +20,7 @@ The op-amp of A1 and A2 (`alglayoutkit/blocks/opamp.py`) and the constant-gm bia
     make
     make test
 
-`make` installs what is missing into a project environment (`.venv`), builds every layout and netlist from source into `build/`, and runs `signoff run signoff/primitives.toml`, ending on its verdict. In the CI run on a clean clone of commit 09f129d that last line read
+`make` installs what is missing into a project environment (`.venv`), builds every layout and netlist from source into `build/`, and runs `signoff run signoff/primitives.toml`, ending on its verdict. In the CI run on a clean clone of commit 500529b that last line read
 
     SIGNOFF PASS primitives: 6 passed; not applicable: lef, rebuilt, goals
 
@@ -28,7 +28,7 @@ which is the primitives' sign-off.
 
 A guard ring is signed off inside every cell it surrounds, where LVS sees its ports with the cell's devices, and `make check-rings` proves it closed. A ring alone holds no device for LVS to match, so it is not a signed-off cell: the standalone `guardring` is built only as an input of the ring check.
 
-The trim DAC (`alglayoutkit/blocks/trimdac.py`) is a 6-bit R-2R ladder of the `resarray` units with its leg switches, laid out in its guard rings, and the first cell of `signoff/channel.toml`, which CI runs. Its DNL rows are measured on the extraction there ([doc/trimdac.md](doc/trimdac.md)), and every channel row that is not met yet stands in `signoff/pending`. In the CI run at 09f129d `signoff run signoff/channel.toml` ended on
+The trim DAC (`alglayoutkit/blocks/trimdac.py`) is a 6-bit R-2R ladder of the `resarray` units with its leg switches, laid out in its guard rings, and the first cell of `signoff/channel.toml`, which CI runs. Its DNL rows are measured on the extraction there ([doc/trimdac.md](doc/trimdac.md)), and every channel row that is not met yet stands in `signoff/pending`. In the CI run at 500529b `signoff run signoff/channel.toml` ended on
 
     SIGNOFF OPEN channel (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 

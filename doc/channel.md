@@ -190,7 +190,7 @@ Every sample holds within 2 mV, with 1.15 mV to spare. The samples share their s
 | ss_85 | 47 | -5.929 | 29 | +0.503 |
 | ff_0 | 47 | -5.086 | 28 | -0.521 |
 
-At tt_27 the hand figure is (39 - 42.28) times 1.758 mV, -5.77 mV. The fault is a `[[fault]]` of `signoff/channel.toml` with `fails = "spec:residual_offset"`, which signoff runs on the patched channel's schematic. The table is from `signoff run --only faults` on a copy of `signoff/channel.toml` that held this fault alone, on the same work tree, and that run was stopped after the patched runs, during the clean ones.
+At tt_27 the hand figure is (39 - 42.28) times 1.758 mV, -5.77 mV. The fault is a `[[fault]]` of `signoff/channel.toml` with `fails = "spec:residual_offset"`, which signoff runs on the patched channel's schematic. The table is from `signoff run --only faults` on a copy of `signoff/channel.toml` that held this fault alone, on the same work tree, and that run was stopped after the patched runs, during the clean ones. In the CI run on a clean clone of commit 500529b signoff caught it on `residual_offset/schematic`, at -5.09 to -5.93 mV at the three corners.
 
 ## Short steps
 
@@ -222,4 +222,4 @@ The first version of the rate deck put the zero-amplitude trnoise source in seri
 
 ## Rate
 
-At the bench settings the channel's schematic runs at 3.6 to 4.0 CPU seconds per simulated microsecond, and at 22 with a 1 ns trnoise step. The CI time section planned 1.2 and 4, so the channel benches as planned would take about 214 CPU-minutes, and `reports/cpu.md` has the table. This is open as `tests:channel_rate`.
+At the bench settings the channel's schematic runs at 3.6 to 4.0 CPU seconds per simulated microsecond, and at 22 with a 1 ns trnoise step. The CI time section planned 1.2 and 4, so the channel benches as planned would take about 214 CPU-minutes, and `reports/cpu.md` has the table. The CI run on a clean clone of commit 500529b, with the sweep, the trim benches and their faults but no noise bench yet, took 122 CPU-minutes against the 120 that CI may take. This is open as `tests:channel_rate`.

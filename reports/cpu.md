@@ -1,19 +1,19 @@
 # CI time
 
-CPU and wall time of each part of `.ci/run`, which writes this table to `build/reports/cpu.md` on every run. The figures below are that file from the CI run on a clean clone of commit 09f129d with an empty HOME, on this machine's 8 cores, copied here unchanged.
+CPU and wall time of each part of `.ci/run`, which writes this table to `build/reports/cpu.md` on every run. The figures below are that file from the CI run on a clean clone of commit 500529b with an empty HOME, on this machine's 8 cores, copied here unchanged.
 
 | part | CPU seconds | wall seconds |
 |---|---|---|
-| install | 16.1 | 16.6 |
-| layouts | 8.7 | 8.8 |
-| models | 25.7 | 26.0 |
-| test | 955.8 | 670.7 |
-| checks | 16.4 | 16.8 |
-| signoff primitives | 138.3 | 36.5 |
-| signoff opamp | 291.0 | 53.0 |
-| signoff channel | 2499.8 | 668.1 |
+| install | 14.3 | 14.7 |
+| layouts | 8.2 | 8.2 |
+| models | 23.9 | 24.1 |
+| test | 930.5 | 680.8 |
+| checks | 13.4 | 13.4 |
+| signoff primitives | 125.8 | 32.5 |
+| signoff opamp | 269.6 | 52.1 |
+| signoff channel | 5921.8 | 1254.5 |
 
-The whole run took about 66 CPU-minutes, against the 120 CPU-minutes that CI may take on two cores. The models part compiles the phase generator, the trim search and the trim study's top with Verilator. The test part runs the primitive, op-amp and DAC benches, 40 mismatch samples of the loop gain on the schematic, the extraction of the test variants, the Icarus testbenches, the channel's supply bench at tt_27 with its tight run, and the channel's d_cosim benches (the phase gap, the trim search from 1.4 V and the 20 us rate deck). The channel's sign-off runs DRC, LVS and extraction of its six cells, the DNL rows over 3 corners and 10 samples, the phase gap row, the DAC's centroid fault, and on the channel's schematic at the three corners the supply bench, the sweep and the sweep again with the doubled CDS capacitor, which together take most of its 42 CPU-minutes. The channel's trim and noise benches and the stuck-bit fault are not built yet.
+The whole run took about 122 CPU-minutes and 35 minutes on the 8 cores, against the 120 CPU-minutes that CI may take on two cores. The models part compiles the phase generator, the trim search and the trim study's top with Verilator. The test part runs the primitive, op-amp and DAC benches, 40 mismatch samples of the loop gain on the schematic, the extraction of the test variants, the Icarus testbenches, the channel's supply bench at tt_27 with its tight run, and the channel's d_cosim benches (the phase gap, the trim search from 1.4 V on a model of the low-pass stage and the 20 us rate deck). The channel's sign-off runs DRC, LVS and extraction of its six cells, the DNL rows over 3 corners and 10 samples, the phase gap row and the DAC's centroid fault. On the channel's schematic at the three corners it runs the supply bench, the sweep, both trim benches and the trim bench's 10 samples, then the sweep again with the doubled CDS capacitor and the trim bench again with bit 3 stuck. Against the run at 09f129d (2500 CPU seconds) the trim benches and the stuck bit added 3422 CPU seconds for 1620 simulated us, 2.1 CPU seconds per us. The channel's noise bench is not built yet.
 
 ## Channel at the bench settings
 
@@ -32,8 +32,11 @@ The channel is now one cell, and its benches share `benches/channel/settings.sp`
 | `sweep.sp`, 21 steps of 6 periods, three corners | all three | 420.3 | | 1079.0 | 2.57 |
 | `sweep.sp`, 21 steps of 6 periods (`--corner ss_85 --at temp=0`) | ss_0 | 140.1 | | 290.7 | 2.07 |
 | `sweep.sp`, 21 steps of 12 periods (`--at per=12`) | tt_27 | 266.1 | | 550.4 | 2.07 |
+| `trim.sp`, two searches, and 10 samples of the first alone (`--corner tt_27`) | tt_27 | 757.1 | | 1958.0 | 2.59 |
+| `trim_full_scale.sp`, 16 periods at 1.4 V and one search, three corners | all three | 234.3 | | 666.1 | 2.84 |
+| `trim.sp` at 1.62 V, 40 samples at each of two baselines and two runs without mismatch (`make trim-low-supply`) | tt_27 | 5300.2 | | 13813.8 | 2.61 |
 
-The rate deck reads its own CPU time, and the supply runs were timed from outside `signoff sim`. The 62-period runs shared the 8 cores with eight others and the rest with one to four, on the work tree over commit e70113b as committed next (`doc/channel.md` gives every corner of the 62-period runs). All are on the channel's schematic, because it has no layout yet. The sweep runs were timed from outside `signoff sim` on the work tree over commit 6915847, the three corners together while four to seven other runs shared the cores, and the other two with two to four. Why the sweep runs faster per microsecond than the rate deck was not studied.
+The rate deck reads its own CPU time, and the supply runs were timed from outside `signoff sim`. The 62-period runs shared the 8 cores with eight others and the rest with one to four, on the work tree over commit e70113b as committed next (`doc/channel.md` gives every corner of the 62-period runs). All are on the channel's schematic, because it has no layout yet. The sweep runs were timed from outside `signoff sim` on the work tree over commit 6915847, the three corners together while four to seven other runs shared the cores, and the other two with two to four. Why the sweep runs faster per microsecond than the rate deck was not studied. The trim runs were timed from outside `signoff sim` (the user time of `time`) on the work tree over commit 7f27331 with the benches as committed next in dedb030: the run at tt_27 with its 10 samples while the first full-scale run shared the cores (nine runs on eight), the full-scale corners while five other runs shared them, and the 1.62 V run alone, eight runs at a time. A corner of the trim bench simulates 126.1 us and a sample 63.1 us.
 
 The CI time section's table, at 3.6 CPU seconds per microsecond for the sweep, trim, supply and fault runs and 22 for the noise bench at a 1 ns trnoise step:
 
@@ -46,7 +49,7 @@ The CI time section's table, at 3.6 CPU seconds per microsecond for the sweep, t
 | faults | 260 | 5 | 16 |
 | channel benches | 2270 | 58 | 214 |
 
-The sweep as built is 420 us for its three corners and took 18 CPU-minutes, and its fault, the doubled CDS capacitor, runs the same three sweeps again, where the plan gave all faults 260 us. With the 32 CPU-minutes of the other parts the CI run would need about 250 CPU-minutes against its 120, so the channel's records do not fit as planned. Two things set the gap: reltol 1e-4 in place of 1e-3, and the noise step, where each of the trnoise source's breakpoints restarts the integration (4.7 points a nanosecond). The extraction's rate is not measured yet. `tests/test_channel_rate.py` keeps the budget as an expected failure (`tests:channel_rate` in `signoff/pending`).
+The sweep as built is 420 us for its three corners and took 18 CPU-minutes, and its fault, the doubled CDS capacitor, runs the same three sweeps again, where the plan gave all faults 260 us. The trim benches as built are 1244 us (three corners of two searches, 10 samples of one and three full-scale runs), near the 1230 planned, and their stuck-bit fault runs the three corners of two searches again (378 us), so the faults on the channel come to 798 us. With the 32 CPU-minutes of the other parts the CI run would need about 250 CPU-minutes against its 120, so the channel's records do not fit as planned. Two things set the gap: reltol 1e-4 in place of 1e-3, and the noise step, where each of the trnoise source's breakpoints restarts the integration (4.7 points a nanosecond). The extraction's rate is not measured yet. `tests/test_channel_rate.py` keeps the budget as an expected failure (`tests:channel_rate` in `signoff/pending`).
 
 ## Rate study before the channel cell
 
