@@ -42,7 +42,7 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(cycles) v(nsearch) v(per_search) v(vin) v(vout) v(code) v(done)
+save v(cycles) v(nsearch) v(per_search) v(vcm) v(vin) v(vout) v(code) v(done)
 + v(phi1) v(phi1e) v(phi2) v(phi2e) v(phi3) v(rst)
 run
 let cycles = v(cycles)[0]
@@ -59,8 +59,8 @@ while k <= searches
   meas tran vout_k find v(vout) at=done_at
   meas tran vin_k find v(vin) at=done_at
   let last = floor(done_at / 1u)
-  let residual = (vout_k - 0.9) * 1000
-  let baseline_mv = (vin_k - 0.9) * 1000
+  let residual = (vout_k - v(vcm)[0]) * 1000
+  let baseline_mv = (vin_k - v(vcm)[0]) * 1000
   echo "search_first_$&k = $&first"
   echo "search_last_$&k = $&last"
   echo "code_$&k = $&code_k"
