@@ -36,7 +36,7 @@ with every open item on `signoff/pending`.
 
 The channel's digital parts are Verilog and are not drawn. `rtl/phasegen.v` makes the three phases, their early copies and A1's reset from the 80 MHz master clock, and `benches/channel/gap.sp` runs it through d_cosim into the extracted switches, where the least gap between phases is held to 10 ns by the row `phase_gap` of `signoff/channel.toml` ([doc/phasegen.md](doc/phasegen.md)). `rtl/trimsearch.v` is the binary trim search ([doc/trimsearch.md](doc/trimsearch.md)). Both have Icarus testbenches in `make test`.
 
-The channel itself (`alglayoutkit/blocks/channel.py`) is one cell whose netlist instantiates A1 and A2, the bias block, both capacitor arrays, the 14 switches and the trim DAC. It has no layout yet, so `signoff/channel.toml` runs its rows on its schematic as each row's `/schematic` item. Every channel bench includes `benches/channel/settings.sp`, which holds the solver settings and the phases, a d_source vector of phasegen's own outputs that `make models` writes to `build/rtl/phases.txt`, and each bench's post script fails when a phase edge is off its tick. `benches/channel/supply.sp` measures the channel's supply current at the trim bench's two codes and holds `supply_current/schematic` at the three corners. `benches/channel/sweep.sp` steps the input from 0.4 to 1.4 V in 21 steps of 50 mV and holds `gain_error/schematic` and `linearity/schematic` there, and the doubled CDS capacitor (`tests/faults/cds_cap_doubled.patch`) is a fault of the channel that the gain row catches. `benches/channel/trim.sp` runs the trim search through d_cosim on the channel to null two sensor baselines and holds `residual_offset/schematic` at the three corners and `residual_offset_mismatch/schematic` over the 10 samples, `benches/channel/trim_full_scale.sp` holds our row `residual_offset_full_scale` for a search that follows a full-scale output, and a DAC bit stuck low (`tests/faults/dac_bit3_stuck.patch`) is a fault that the offset row catches. `make trim-low-supply` runs the trim bench on 40 mismatch samples at 1.62 V with baselines of +30 and -30 mV, outside CI ([doc/channel.md](doc/channel.md)).
+The channel itself (`alglayoutkit/blocks/channel.py`) is one cell whose netlist instantiates A1 and A2, the bias block, both capacitor arrays, the 14 switches and the trim DAC. It has no layout yet, so `signoff/channel.toml` runs its rows on its schematic as each row's `/schematic` item. Every channel bench includes `benches/channel/settings.sp`, which holds the solver settings and the phases, a d_source vector of phasegen's own outputs that `make models` writes to `build/rtl/phases.txt`, and each bench's post script fails when a phase edge is off its tick. `benches/channel/supply.sp` measures the channel's supply current at the trim bench's two codes and holds `supply_current/schematic` at the three corners. `benches/channel/sweep.sp` steps the input from 0.4 to 1.4 V in 21 steps of 50 mV and holds `gain_error/schematic` and `linearity/schematic` there, and the doubled CDS capacitor (`tests/faults/cds_cap_doubled.patch`) is a fault of the channel that the gain row catches. `benches/channel/trim.sp` runs the trim search through d_cosim on the channel to null two sensor baselines and holds `residual_offset/schematic` at the three corners and `residual_offset_mismatch/schematic` over the 10 samples, `benches/channel/trim_full_scale.sp` holds our row `residual_offset_full_scale` for a search that follows a full-scale output, and a DAC bit stuck low (`tests/faults/dac_bit3_stuck.patch`) is a fault that the offset row catches. `make trim-low-supply` runs the trim bench on 40 mismatch samples at 1.62 V with baselines of +30 and -30 mV, outside CI ([doc/channel.md](doc/channel.md)). `benches/channel/noise.py` runs `.noise` on the channel's static pieces (each switch on the capacitance it drives, A1 and A2 in each of their feedback configurations), fits one trnoise source to each with `alglayoutkit/sizing/trnoise.py`, reads the channel's output once a cycle with those sources, and prints `noise_uvrms` for the row `noise`, a discrete-time model's figure beside it (`alglayoutkit/sizing/sampled.py`), and, as `noise_floor`, the same run with every source at zero amplitude for our row `noise_floor`.
 
 `make signoff-opamp` runs `signoff run signoff/opamp.toml`, which CI also runs. In the same CI run its last line read
 
@@ -78,10 +78,10 @@ Every tool in the table but the Python packages is on the machine, so nothing st
 | `alglayoutkit/` | `tcl.py` (Magic Tcl writer), `devices.py` (generator calls), `place.py` (rows of transistor fingers), `cell.py`, `netlist.py`, `cli.py` |
 | `alglayoutkit/primitives/` | one module a primitive |
 | `alglayoutkit/blocks/` | blocks built from the primitives: the op-amp, the bias block and the trim DAC with their layouts, the floorplan they share (`floorplan.py`), and the channel's netlist (`channel.py`) |
-| `alglayoutkit/sizing/` | gm/ID tables of the kit's transistors and their generator, and the op-amp's sizing |
+| `alglayoutkit/sizing/` | gm/ID tables of the kit's transistors and their generator, the op-amp's sizing, the trnoise fit (`trnoise.py`), and the sampled-noise record and channel model (`sampled.py`) |
 | `alglayoutkit/checks/` | our own layout checks: `units.py` (flat extraction of a built cell and its unit capacitors), `fets.py` (its transistors), `resistors.py` (its resistor segments), `centroid.py`, `dummies.py`, `rings.py` |
 | `benches/primitives/`, `benches/opamp/`, `benches/trimdac/` | ngspice decks of the primitive, op-amp and trim DAC rows, and the DAC's post script |
-| `benches/channel/` | the channel benches' shared settings and phase vector, the supply and rate decks with their post scripts, the phase gap, and the trim search from a full-scale output with its Verilog top |
+| `benches/channel/` | the channel benches' shared settings and phase vector, the supply, sweep, trim, noise and rate decks with their post scripts, the phase gap, and the trim search from a full-scale output with its Verilog top |
 | `rtl/` | the phase generator and the trim search in Verilog, with their Icarus testbenches |
 | `signoff/` | configurations, the copied locks and `pending` |
 | `tests/` | pytest, with our own layout variants in `tests/cases/` and the planted faults in `tests/faults/` |
