@@ -18,7 +18,7 @@ RINGS := $(shell $(PYTHON_BASE) -m alglayoutkit --list-rings)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find alglayoutkit -name '*.py')
 
-.PHONY: all install layouts models checks check-centroid check-dummies check-rings signoff signoff-opamp crossings trim-low-supply test clean
+.PHONY: all install layouts models checks check-centroid check-dummies check-rings signoff signoff-opamp crossings trim-low-supply characterise test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -113,6 +113,12 @@ crossings: layouts
 # the schematic until the channel is laid out; outside CI
 trim-low-supply: layouts models
 	signoff sim signoff/channel.toml trim --schematic --corner tt_27 --samples 40 --at vdd=1.62 --at baseline=0.03,-0.03
+
+# the noise record of 300 cycles and the numerical floor at every corner, on the schematic until
+# the channel is laid out; outside CI
+characterise: layouts models
+	status=0; signoff sim signoff/channel.toml noise_long --schematic --samples 0 || status=1; \
+	signoff sim signoff/channel.toml noise_floor --schematic --samples 0 || status=1; exit $$status
 
 test: install layouts models
 	$(PY) -m pytest -q tests

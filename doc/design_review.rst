@@ -49,7 +49,7 @@ Findings of the first review
      - trnoise needs a step no coarser than Ron times C, which would push CI far past its time.
      - serious
      - The rate is measured with the noise bench's own step on the schematic and again on the extraction, and cycle counts are fixed after that.
-     - Partly: ``reports/cpu.md`` records each CI part. The noise bench does not exist yet (``release3:noise_sizing_check``, ``channel:spec:*``).
+     - Partly: ``reports/cpu.md`` records each CI part and the noise bench's rate at its step, 12 to 18 CPU seconds per us on the schematic. Each switch's source is raised for the sinc^4 of trnoise's interpolation, which leaves 0.66 of kT/C at a step equal to RC (``doc/channel.md``, Noise). The rate on the extraction waits for the channel's layout (``tests:channel_rate``).
    * - 8
      - The supply bench at mid-scale used the DAC's lightest code, and the worst corner reached about 79 uA.
      - moderate
@@ -64,7 +64,7 @@ Findings of the first review
      - The noise budget left out the op-amps' sampled thermal noise, and a flat extension below the lowest bin undercounts A2's flicker.
      - moderate
      - The aliased op-amp terms are in the budget, and the spectrum is extended below the lowest bin with the 1/f slope.
-     - Not built yet: tests of the post script and the discrete-time model comparison (``release3:noise_sizing_check``).
+     - The op-amps' terms are in the noise bench and in its discrete-time model (``alglayoutkit/sizing/sampled.py``), and the band under the record comes from the fitted sources (``tests/test_sampled.py``). The bench shows the budget itself short: the op-amps' sampled thermal noise is 243 and 155 uVrms at tt_27, and the row ``noise`` is missed on the schematic (``channel:spec:noise``).
    * - 11
      - The bottom-plate check as first stated fails a correct channel, because Miller capacitors land on their nulling resistor and C3 and Cr reach a summing node through a switch.
      - moderate
@@ -191,12 +191,12 @@ After the trim DAC, the phase generator and the trim search landed, the channel'
      - With a 50-cycle noise record, holding PSD times frequency constant below the lowest bin reads a true 150 uVrms as 217 uVrms on average.
      - serious
      - Below the lowest bin the spectrum comes from the fitted sources, and a Monte Carlo of the post script must fail fewer than 1 % of true 150 uVrms records.
-     - Not built yet: the noise bench and its post script (``channel:spec:noise``, ``release3:noise_sizing_check``).
+     - ``benches/channel/noise.py`` takes the band under the record from the fitted sources. Its Monte Carlo in ``tests/test_sampled.py`` failed none of 10000 records of a true 150 uVrms at 50 cycles and read 148.8 uVrms on average.
    * - 4
      - A floor run at every corner would cost another 25 CPU-minutes outside the table, since a zero-amplitude trnoise source still sets a breakpoint every step.
      - serious
      - The floor runs at one corner in CI and at every corner in ``make characterise``.
-     - Not built yet: the noise bench (``channel:spec:noise``).
+     - The row ``noise_floor`` of ``signoff/channel.toml`` holds the floor at tt_27 in CI (16.4 uVrms), and ``make characterise`` runs it at every corner.
    * - 5
      - Every phasegen-driven deck at a 1 ns step stopped on a time step too small near 16 us, and the tight run and the noise bench need steps that short.
      - serious

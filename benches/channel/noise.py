@@ -1,9 +1,11 @@
 """Noise bench of the channel: .noise on its static pieces, trnoise sources fitted to them, and the
 channel's output read once a cycle with those sources.
 
-    python3 benches/channel/noise.py          the channel with its fitted sources
-    python3 benches/channel/noise.py floor    the same run with every source at zero amplitude
-    python3 benches/channel/noise.py static   the sources on a switch and on A1 in its reset, against .noise
+    python3 benches/channel/noise.py [record=N]         the channel with its fitted sources
+    python3 benches/channel/noise.py floor [record=N]   the same run with every source at zero amplitude
+    python3 benches/channel/noise.py static             the sources on a switch and on A1 in its reset, against .noise
+
+The record is 50 cycles after 12 of settling, or N.
 """
 
 from __future__ import annotations
@@ -30,6 +32,7 @@ from alglayoutkit.sizing.trnoise import Fit, NoiseError  # noqa: E402
 from phases import PhaseError, judge_run, printed  # noqa: E402
 
 FS = 1e6
+SETTLE = 12
 RECORD = 50
 STEP_C = 1e-12
 STEP_GRID = 1e-11
@@ -376,22 +379,29 @@ def expand(text: str) -> str:
     return "\n".join(lines)
 
 
-def channel_run(folder: Path, found: dict, floor: bool) -> tuple[str, float]:
+def channel_run(folder: Path, found: dict, floor: bool, record: int = RECORD) -> tuple[str, float]:
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (folder / "channel_sources.spice").write_text(with_sources(netlist))
     (folder / "sources.sp").write_text(sources_deck(found, floor))
     body = expand((ROOT / "benches" / "channel" / "noise.sp").read_text())
+    default = f".param record = {RECORD}\n"
+    if default not in body:
+        raise BenchError(f"noise.sp does not set {default.strip()}")
+    body = body.replace(default, f".param record = {record}\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = ngspice(folder, body, minutes=MINUTES)
+    log = ngspice(folder, body, minutes=MINUTES * (SETTLE + record) / (SETTLE + RECORD))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def main(argv: list[str]) -> int:
     try:
-        if argv not in ([], ["floor"], ["static"]):
-            raise BenchError("usage: noise.py [floor | static]")
+        record = RECORD
+        if argv and re.fullmatch(r"record=\d+", argv[-1]) and argv[:1] != ["static"]:
+            record = int(argv.pop()[len("record="):])
+        if argv not in ([], ["floor"], ["static"]) or record < RECORD:
+            raise BenchError(f"usage: noise.py [floor] [record=N], N at least {RECORD}; or noise.py static")
         floor = argv == ["floor"]
         env = environment()
         run = Path(env["SIGNOFF_DIR"])
@@ -402,13 +412,13 @@ def main(argv: list[str]) -> int:
                 print(f"{name} = {value:.5g}")
             return 0
 
-        log, cpu_s = channel_run(run / "channel", found, floor)
+        log, cpu_s = channel_run(run / "channel", found, floor, record)
         judge_run(run / "channel")
-        record = sampled.read_record(log, RECORD)
+        samples = sampled.read_record(log, record)
 
         model = model_sources(found)
         white_out, flicker_out = (0.0, 0.0) if floor else sampled.low_band(model)
-        figure = sampled.noise_vrms(record, FS, white_out, flicker_out)
+        figure = sampled.noise_vrms(samples, FS, white_out, flicker_out)
         name = "floor_uvrms" if floor else "noise_uvrms"
         print(f"{name} = {figure['total_vrms'] * 1e6:.4g}")
         print(f"record_uvrms = {math.sqrt(figure['record_v2']) * 1e6:.4g}")

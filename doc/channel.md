@@ -2,7 +2,7 @@
 
 The channel is one cell, `channel` (`alglayoutkit/blocks/channel.py`), whose netlist `build/spice/channel.spice` instantiates A1 and A2 (two `opamp`), the `bias` block, `caparray_cds` (C1, C2 and Ct), `caparray_lp` (C3, Cr and C4), the 14 `tgate` switches of the phase table and the `trimdac`. It holds no ideal element: the sources, the phases, the comparator and the 5 pF load belong to the benches. The channel has no layout yet, so `signoff/channel.toml` lists it with `layout = ""` and every channel row runs on its schematic as the row's `/schematic` item, with the blocks' schematics beneath it.
 
-A1 works on the summing node `x` and drives `vcds`. C1 and C2 share `x` with Ct, C1's bottom plate switches between `vcm` and `vin`, and Ct's between `vcm` and the DAC's `vdac`. C3's bottom plate sits on `vcds` for good, and A2 works on `y` with C4 from `y` to `vout` and Cr switched across it. A1 and A2 take their references from their own ports, `vcm_cds` and `vcm_lp`, which the benches tie to `vcm` (the noise bench will drive them apart).
+A1 works on the summing node `x` and drives `vcds`. C1 and C2 share `x` with Ct, C1's bottom plate switches between `vcm` and `vin`, and Ct's between `vcm` and the DAC's `vdac`. C3's bottom plate sits on `vcds` for good, and A2 works on `y` with C4 from `y` to `vout` and Cr switched across it. A1 and A2 take their references from their own ports, `vcm_cds` and `vcm_lp`, which the benches tie to `vcm`, except the noise bench, where they carry A1's and A2's noise sources.
 
 ## Ports
 
@@ -48,7 +48,7 @@ Every channel deck includes `benches/channel/settings.sp` and runs `.tran {tstep
 | longest step `tmax` | 50 ns | the cost is set by device evaluation, and 20 or 100 ns change neither the figures nor the cost much |
 | solver | KLU | |
 | `tight = 1` | `tmax` 0.5 ns | the reference run of the settings test |
-| `noise_step` | `tmax` at that step | the noise bench's trnoise step |
+| `noise_step` | `tmax` at that step | the noise bench's trnoise step, which `benches/channel/noise.py` sets at each corner |
 
 The phases come from `build/rtl/phases.txt`, a d_source vector that `make models` writes. It runs `rtl/phasegen.v` through d_cosim on an 80 MHz d_osc in `benches/channel/phases.sp` for 300 us, dumps the six outputs with `eprvcd`, and `benches/channel/phases.py vector` turns the dump into the vector after it has checked every edge of every whole period against its tick within 2 ps (the d_osc's edges wander by one picosecond). The first phi2 rises at 32.25 ns, where phasegen puts it after the reset, and the vector holds 299 whole periods, enough for the sweep at 12 cycles a step (266 us). A dac_bridge with 0.3 ns edges makes each phase a 0 to `vdd` signal, as in the gap bench. Of the channel's benches, only the gap bench and the review case `trim_msb.sp` run phasegen in d_cosim.
 
@@ -191,6 +191,88 @@ Every sample holds within 2 mV, with 1.15 mV to spare. The samples share their s
 | ff_0 | 47 | -5.086 | 28 | -0.521 |
 
 At tt_27 the hand figure is (39 - 42.28) times 1.758 mV, -5.77 mV. The fault is a `[[fault]]` of `signoff/channel.toml` with `fails = "spec:residual_offset"`, which signoff runs on the patched channel's schematic. The table is from `signoff run --only faults` on a copy of `signoff/channel.toml` that held this fault alone, on the same work tree, and that run was stopped after the patched runs, during the clean ones. In the CI run on a clean clone of commit 500529b signoff caught it on `residual_offset/schematic`, at -5.09 to -5.93 mV at the three corners.
+
+## Noise
+
+The channel only works sampled, so `.noise` is never run on it. `benches/channel/noise.py` is the noise bench, a command bench of `signoff/channel.toml` that runs at each corner in three steps. First it runs `.noise` on the channel's static pieces, using the netlists that signoff hands it:
+
+- the `tgate` closed on each capacitance that a switch drives: 1.6, 1.0, 1.4 (the Miller capacitor, for the precharge of `o1`) and 0.1 pF;
+- the `opamp` with the `bias` block in each of its feedback configurations: A1 in its reset (unity gain through the reset switch, C1 and Ct to `vcm`, C3 on `vcds`), A1 in its transfer (C2 as feedback), A2 in its transfer (C3 in, Cr and C4 as feedback, 5 pF) and A2 in its hold (C4 alone), each with its own `caparray`.
+
+A capacitive feedback has no operating point, so a B-source of 1 Tohm, which is noiseless in `.noise`, closes it at DC, with its pole near 0.1 Hz. Then `alglayoutkit/sizing/trnoise.py` fits one source to each piece, and the bench puts a trnoise voltage source in series with each switch on the side of the plate it drives, and one on each op-amp's reference port (`vcm_cds`, `vcm_lp`). Last, it runs the channel with those sources at `vin` = 0.9 V and code 32, reads `vout` at the fall of phi1 in 50 cycles after 12 of settling, and prints `noise_uvrms` from 1 Hz to 500 kHz.
+
+### Sources
+
+A switch's source is white. Its level is the piece's density between 1 kHz and 1 MHz, raised so that the variance on its capacitance is the larger of the `.noise` variance and kT/C. The kit's channel noise gives 0.75 to 0.83 kT/C (`tests:tgate_ktc`), so kT/C sizes every switch, and the factor is 1.21 to 1.33.
+
+An op-amp's source is its input-referred density, as white + K/f with K = white times the 1/f corner. The white level is the density less its 1/f part between 10 kHz and 1 GHz, averaged with the piece's own closed-loop |H|^2 as the weight, so that the source gives the piece's sampled variance. K holds the variance below that, from 1 Hz to 10 kHz. A plain least-squares fit of white + K/f did not work here, because the op-amp's flicker falls as f^-0.86 and the fit put part of it into the white level (55 nV/rtHz at tt_27 against 39 nV/rtHz near 1 MHz). Each op-amp gets the larger white level and the larger K of its two configurations. A1's white level comes from its reset and its K from its transfer, and both of A2's come from its hold.
+
+| corner | piece | white (nV/rtHz) | 1/f corner (kHz) | noise gain | sampled white variance, input-referred (uVrms) |
+|---|---|---|---|---|---|
+| tt_27 | A1 reset | 49.3 | 16.4 | 1.000 | 172 |
+| tt_27 | A1 transfer | 46.6 | 19.2 | 2.096 | 110 |
+| tt_27 | A2 transfer | 43.6 | 22.3 | 1.527 | 111 |
+| tt_27 | A2 hold | 46.9 | 21.7 | 1.054 | 141 |
+| ss_85 | A1 reset | 57.9 | 13.1 | 1.000 | 186 |
+| ss_85 | A2 hold | 55.5 | 16.7 | 1.050 | 153 |
+| ff_0 | A1 reset | 43.4 | 19.9 | 1.000 | 168 |
+| ff_0 | A2 hold | 41.2 | 27.4 | 1.062 | 139 |
+
+The table is from `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit e0f2443 (each run's `sources.json`).
+
+ngspice draws a trnoise source's white part as Gaussian samples every step NT, and it interpolates linearly between them. Plain ngspice runs at a 1 ns step confirmed it: the density is 2 NA^2 NT at low frequency (200 us), the variance over time is 2/3 of NA^2, and on 1 kohm and 1 pF the variance read 3.33e-7 V2 for NA = 1 mV against 3.30e-7 from the sinc^4 (20 us each). Through one pole, the sinc^4 of the linear interpolation leaves only 0.66 of the white variance when RC equals the step, and 0.13 when RC is a tenth of it. So kT/C reads low at any step near RC, not only at a coarser one. The bench therefore raises each switch's level by the inverse of that share (`trnoise.step_share`) for its piece's own RC. The step is the 1 pF piece's RC, from its `.noise`, which is 1.28, 1.42 and 0.87 ns at tt_27, ss_85 and ff_0. Ct's two switches drive 0.1 pF, an RC of 0.10 to 0.15 ns under that step, so their level is raised 7.1 times. Their kT/C reaches the output only through Ct/C2 = 1/16. The 1/f part (NALPHA = 1) has the density NAMP^2/(pi f), whatever the step, which the same run confirmed within its scatter.
+
+### Static check
+
+`noise.py static` runs the bench's own source on the 1 pF switch piece for 60 us, and A1's reset source on the A1 reset piece for 110 us with the first 10 us left out. Each variance is compared with the `.noise` variance over the same band. `tests/test_channel_noise.py` runs it through `signoff sim signoff/channel.toml noise_static --schematic --corner tt_27 --samples 0` and requires a ratio within 10 %.
+
+| run at tt_27 | switch, transient over `.noise` | A1 reset, transient over `.noise` |
+|---|---|---|
+| 1 (switch 20 us) | 0.955 | 0.981 |
+| 2 | 0.999 | 0.954 |
+| 3 | 0.978 | 1.011 |
+
+The `.noise` variances are 3.38e-9 V2 for the switch and 2.99e-8 V2 for A1 above 9 kHz. These were direct runs of `noise.py static` with the header and netlist of a tt_27 run, on the work tree before e0f2443 with the fit as committed there. Every run reads differently, because ngspice 45 does not seed trnoise. `.option seed`, `set rndseed` in `.spiceinit`, in a copy of ngspice's own `spinit` and in the control block, and `setseed` each left two runs of the same small deck different. trrandom does repeat under `.option seed`, but it holds each sample (no interpolation) and draws no 1/f part, so the bench keeps trnoise.
+
+### The record and its figure
+
+The output is sampled once a cycle, so every source folds into 0 to 500 kHz. The bench removes the record's mean and sums its periodogram from the first bin (20 kHz at 50 cycles, covering 10 to 30 kHz) to 500 kHz (`alglayoutkit/sizing/sampled.py`). The band from 1 Hz to 10 kHz, half the first bin, comes from the fitted sources and never from a bin of the record. A discrete-time model of the channel (below) gives the output's white density at DC, which is flat there, and A2's 1/f level, which the CDS does not cancel and which the low-pass stage passes with a gain of 2. The band is then white times 10 kHz plus K ln(10 kHz / 1 Hz). At tt_27 that is 81 uVrms of the figure.
+
+A Monte Carlo of that post script (`sampled.monte_carlo`, in `tests/test_sampled.py`) reads 10000 synthetic records of a true 150 uVrms through the a = 0.5 stage, 10 uVrms of it 1/f, at 50 cycles after 12 of settling. With seed 1, no record read above 250 uVrms, and the mean read was 148.8 uVrms. A true 250 uVrms failed 45 % of its records.
+
+### Discrete-time model
+
+`sampled.simulate` runs the channel's charge equations once a cycle. Each switch adds its sampled kT/C where its plate is left floating, A1 and A2 add their sampled white noise in each configuration (the input-referred variance that each piece gives), and their 1/f parts are common to both samples of a cycle. The CDS output changes by 1/beta = (C1 + C2 + Ct)/C2 = 2.06 times the difference of A1's two samples, so A1's flicker and the reset switch's charge cancel while A1's white noise counts twice, each time doubled. `sampled.model_vrms` integrates one second of samples from 1 Hz to 500 kHz. A hand figure for A1's part, 2.06 x sqrt((172^2 + 110^2)/3) uVrms = 243 uVrms at tt_27, matches the model's 242.9.
+
+### Results
+
+| corner | `noise_uvrms` | record, 10 kHz to 500 kHz | below 10 kHz | model | transient over model | step (ns) | CPU s per us |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 341.1 | 331.4 | 81.1 | 309.9 | 1.10 | 1.28 | 13.1 |
+| ss_85 | 269.0 | 254.6 | 86.7 | 334.6 | 0.80 | 1.42 | 12.2 |
+| ff_0 | 241.0 | 227.6 | 79.3 | 302.5 | 0.80 | 0.87 | 18.2 |
+
+The rows are from `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit e0f2443, with the three corners run at once. An earlier run at tt_27, on the same sources, read 275.3 uVrms. The row `noise` (at most 250 uVrms) is missed on the schematic at tt_27 and ss_85 and met at ff_0 only by the draw. The model reads over 250 at every corner, and it stays in `signoff/pending` as `channel:spec:noise`.
+
+A 50-cycle record is a small sample. The low-pass stage correlates neighbouring samples, so the record's variance has about 30 degrees of freedom, and its rms scatters by about 13 %, as the four runs do against the model (0.80 to 1.10, and 0.797 at ff_0, just past 20 %). The comparison with the model therefore stands on the 300-cycle record at tt_27 (below). The numerical floor, the same run at tt_27 with every source at zero amplitude, reads 16.4 uVrms, under the 30 of our row `noise_floor`, at 11.4 CPU seconds per us.
+
+### Where the noise goes
+
+| source at the output, 1 Hz to 500 kHz | budget estimate (85 C) | model, tt_27 | model, ss_85 | model, ff_0 |
+|---|---|---|---|---|
+| kT/C of C1, C2 and Ct | 45 | 42.7 | 46.6 | 40.7 |
+| kT/C of C3 and the Cr dump | 70 | 90.9 | 99.3 | 86.7 |
+| A1 sampled thermal noise | 90 | 242.9 | 262.4 | 237.0 |
+| A2 sampled thermal noise | 85 | 155.0 | 167.2 | 152.7 |
+| A2 flicker | 10 | 45.1 | 46.8 | 44.6 |
+| A1 flicker, reset switch and precharge | | 0 | 0 | 0 |
+| total | about 150 | 309.9 | 334.6 | 302.5 |
+
+All figures are in uVrms, from the runs of the table above (each `model_*_uvrms`). The model counts each group alone, and each source's variance is the one the bench draws, so these shares stand for the transient too. The op-amps' sampled thermal noise sets the figure. A1's reset piece samples 2.97e-8 V2, ten times kT/Cc of its 1.4 pF Miller capacitor, and the CDS doubles A1's part by 1/beta and counts it at both of its samples. The budget assumed 90 and 85 uVrms. Meeting 250 uVrms needs the op-amps' sampled noise cut by about half, for example from a larger Cc, where A1 still settles in phi1 and phi2, or from loads that add less noise, and that is op-amp work for a later issue.
+
+### Not run yet
+
+The 300-cycle record and the floor at every corner are `make characterise`, which runs them outside CI on the schematic. The channel has no layout, so the row has no extraction to run on. The trnoise sources are not seeded, as above.
 
 ## Short steps
 

@@ -13,7 +13,7 @@ CPU and wall time of each part of `.ci/run`, which writes this table to `build/r
 | signoff opamp | 269.6 | 52.1 |
 | signoff channel | 5921.8 | 1254.5 |
 
-The whole run took about 122 CPU-minutes and 35 minutes on the 8 cores, against the 120 CPU-minutes that CI may take on two cores. The models part compiles the phase generator, the trim search and the trim study's top with Verilator. The test part runs the primitive, op-amp and DAC benches, 40 mismatch samples of the loop gain on the schematic, the extraction of the test variants, the Icarus testbenches, the channel's supply bench at tt_27 with its tight run, and the channel's d_cosim benches (the phase gap, the trim search from 1.4 V on a model of the low-pass stage and the 20 us rate deck). The channel's sign-off runs DRC, LVS and extraction of its six cells, the DNL rows over 3 corners and 10 samples, the phase gap row and the DAC's centroid fault. On the channel's schematic at the three corners it runs the supply bench, the sweep, both trim benches and the trim bench's 10 samples, then the sweep again with the doubled CDS capacitor and the trim bench again with bit 3 stuck. Against the run at 09f129d (2500 CPU seconds) the trim benches and the stuck bit added 3422 CPU seconds for 1620 simulated us, 2.1 CPU seconds per us. The channel's noise bench is not built yet.
+The whole run took about 122 CPU-minutes and 35 minutes on the 8 cores, against the 120 CPU-minutes that CI may take on two cores. The models part compiles the phase generator, the trim search and the trim study's top with Verilator. The test part runs the primitive, op-amp and DAC benches, 40 mismatch samples of the loop gain on the schematic, the extraction of the test variants, the Icarus testbenches, the channel's supply bench at tt_27 with its tight run, and the channel's d_cosim benches (the phase gap, the trim search from 1.4 V on a model of the low-pass stage and the 20 us rate deck). The channel's sign-off runs DRC, LVS and extraction of its six cells, the DNL rows over 3 corners and 10 samples, the phase gap row and the DAC's centroid fault. On the channel's schematic at the three corners it runs the supply bench, the sweep, both trim benches and the trim bench's 10 samples, then the sweep again with the doubled CDS capacitor and the trim bench again with bit 3 stuck. Against the run at 09f129d (2500 CPU seconds) the trim benches and the stuck bit added 3422 CPU seconds for 1620 simulated us, 2.1 CPU seconds per us. The channel's noise bench did not exist at that commit, and its runs are in the next table.
 
 ## Channel at the bench settings
 
@@ -35,21 +35,27 @@ The channel is now one cell, and its benches share `benches/channel/settings.sp`
 | `trim.sp`, two searches, and 10 samples of the first alone (`--corner tt_27`) | tt_27 | 757.1 | | 1958.0 | 2.59 |
 | `trim_full_scale.sp`, 16 periods at 1.4 V and one search, three corners | all three | 234.3 | | 666.1 | 2.84 |
 | `trim.sp` at 1.62 V, 40 samples at each of two baselines and two runs without mismatch (`make trim-low-supply`) | tt_27 | 5300.2 | | 13813.8 | 2.61 |
+| `noise.py`, 62 periods at its trnoise step (1.28 ns) | tt_27 | 62.1 | | 812.9 | 13.09 |
+| `noise.py`, 62 periods at its trnoise step (1.42 ns) | ss_85 | 62.1 | | 755.0 | 12.16 |
+| `noise.py`, 62 periods at its trnoise step (0.87 ns) | ff_0 | 62.1 | | 1128.0 | 18.16 |
+| `noise.py floor`, every source at zero amplitude (1.28 ns) | tt_27 | 62.1 | | 705.1 | 11.35 |
 
 The rate deck reads its own CPU time, and the supply runs were timed from outside `signoff sim`. The 62-period runs shared the 8 cores with eight others and the rest with one to four, on the work tree over commit e70113b as committed next (`doc/channel.md` gives every corner of the 62-period runs). All are on the channel's schematic, because it has no layout yet. The sweep runs were timed from outside `signoff sim` on the work tree over commit 6915847, the three corners together while four to seven other runs shared the cores, and the other two with two to four. Why the sweep runs faster per microsecond than the rate deck was not studied. The trim runs were timed from outside `signoff sim` (the user time of `time`) on the work tree over commit 7f27331 with the benches as committed next in dedb030: the run at tt_27 with its 10 samples while the first full-scale run shared the cores (nine runs on eight), the full-scale corners while five other runs shared them, and the 1.62 V run alone, eight runs at a time. A corner of the trim bench simulates 126.1 us and a sample 63.1 us.
 
-The CI time section's table, at 3.6 CPU seconds per microsecond for the sweep, trim, supply and fault runs and 22 for the noise bench at a 1 ns trnoise step:
+The noise bench reads the CPU time of its own ngspice run of the channel, without its `.noise` pieces (about 2 CPU seconds). Its three corners ran together in `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit e0f2443, and the floor was a direct run of `noise.py floor` with a tt_27 run's header and netlist, on the work tree before that commit, while three other runs shared the cores. The noise bench's rate is about half the rate deck's at a 1 ns step (22), although its step is no longer, and why was not studied.
+
+The CI time section's table, at 3.6 CPU seconds per microsecond for the sweep, trim, supply and fault runs, and the noise bench as measured above:
 
 | CI part | simulated us | CPU-minutes planned | CPU-minutes at the measured rate |
 |---|---|---|---|
 | sweep | 430 | 9 | 26 |
 | trim | 1230 | 25 | 74 |
-| noise | 250 | 17 | 92 |
+| noise | 248 | 17 | 57 |
 | supply | 100 | 2 | 6 |
 | faults | 260 | 5 | 16 |
-| channel benches | 2270 | 58 | 214 |
+| channel benches | 2268 | 58 | 179 |
 
-The sweep as built is 420 us for its three corners and took 18 CPU-minutes, and its fault, the doubled CDS capacitor, runs the same three sweeps again, where the plan gave all faults 260 us. The trim benches as built are 1244 us (three corners of two searches, 10 samples of one and three full-scale runs), near the 1230 planned, and their stuck-bit fault runs the three corners of two searches again (378 us), so the faults on the channel come to 798 us. With the 32 CPU-minutes of the other parts the CI run would need about 250 CPU-minutes against its 120, so the channel's records do not fit as planned. Two things set the gap: reltol 1e-4 in place of 1e-3, and the noise step, where each of the trnoise source's breakpoints restarts the integration (4.7 points a nanosecond). The extraction's rate is not measured yet. `tests/test_channel_rate.py` keeps the budget as an expected failure (`tests:channel_rate` in `signoff/pending`).
+The sweep as built is 420 us for its three corners and took 18 CPU-minutes, and its fault, the doubled CDS capacitor, runs the same three sweeps again, where the plan gave all faults 260 us. The trim benches as built are 1244 us (three corners of two searches, 10 samples of one and three full-scale runs), near the 1230 planned, and their stuck-bit fault runs the three corners of two searches again (378 us), so the faults on the channel come to 798 us. With the 32 CPU-minutes of the other parts the CI run would need about 215 CPU-minutes against its 120, so the channel's records do not fit as planned. Two things set the gap: reltol 1e-4 in place of 1e-3, and the noise step, where each of the trnoise source's breakpoints restarts the integration (4.7 points a nanosecond). The extraction's rate is not measured yet. `tests/test_channel_rate.py` keeps the budget as an expected failure (`tests:channel_rate` in `signoff/pending`).
 
 ## Rate study before the channel cell
 
