@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from alglayoutkit.sizing import sampled
 from alglayoutkit.sizing.sampled import (FS, SWITCHES, Capacitors, RecordError, Sources, dc_gains,
                                          flicker_sequence, low_band, model_vrms, monte_carlo, noise_vrms,
                                          read_record, record_spectrum, record_variance, simulate)
@@ -250,3 +251,19 @@ def test_at_the_limit_about_half_fail():
     result = monte_carlo(true_vrms=250e-6, trials=2000, seed=1)
     assert 0.35 < result["failed_fraction"] < 0.65
     assert result["mean_vrms"] == pytest.approx(250e-6, rel=0.05)
+
+
+# the model read as the bench reads the channel
+
+def test_model_reads_scatter_about_the_model():
+    sources = sampled.Sources(a2_hold=1e-8, switches={"c3_cm": 4e-9})
+    reads = sampled.model_reads(sources, stretches=400, seed=5)
+    whole = sampled.model_vrms(sources, cycles=200_000, seed=5)
+    assert np.mean(reads ** 2) == pytest.approx(whole ** 2, rel=0.08)
+    assert 0.05 < np.std(reads) / np.mean(reads) < 0.2
+
+
+@pytest.mark.parametrize("stretches,cycles,settle", [(0, 50, 12), (10, 7, 12), (10, 50, -1)])
+def test_model_reads_refuse_no_reading(stretches, cycles, settle):
+    with pytest.raises(ValueError):
+        sampled.model_reads(sampled.Sources(a2_hold=1e-8), stretches=stretches, cycles=cycles, settle=settle)

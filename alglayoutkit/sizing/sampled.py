@@ -354,3 +354,15 @@ def shares(sources: Sources, capacitors: Capacitors = Capacitors(), cycles: int 
             continue
         result[group] = model_vrms(alone, capacitors, cycles=cycles, seed=seed)
     return result
+
+
+def model_reads(sources: Sources, capacitors: Capacitors = Capacitors(), stretches: int = 4000,
+                cycles: int = 50, settle: int = 12, seed: int = 3) -> np.ndarray:
+    """noise_vrms of the model's own record, cut into stretches as the bench reads the channel's."""
+    if stretches < 1 or cycles < LEAST_RECORD or settle < 0:
+        raise ValueError(f"{stretches} stretches of {cycles} cycles after {settle} is no reading")
+    white_out, flicker_out = low_band(sources, capacitors)
+    span = settle + cycles
+    record = simulate(sources, capacitors, cycles=stretches * span, seed=seed)
+    return np.array([noise_vrms(record[k * span + settle:(k + 1) * span], FS, white_out, flicker_out)["total_vrms"]
+                     for k in range(stretches)])

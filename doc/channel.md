@@ -252,9 +252,19 @@ A Monte Carlo of that post script (`sampled.monte_carlo`, in `tests/test_sampled
 | ss_85 | 269.0 | 254.6 | 86.7 | 334.6 | 0.80 | 1.42 | 12.2 |
 | ff_0 | 241.0 | 227.6 | 79.3 | 302.5 | 0.80 | 0.87 | 18.2 |
 
-The rows are from `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit e0f2443, with the three corners run at once. An earlier run at tt_27, on the same sources, read 275.3 uVrms. The row `noise` (at most 250 uVrms) is missed on the schematic at tt_27 and ss_85 and met at ff_0 only by the draw. The model reads over 250 at every corner, and it stays in `signoff/pending` as `channel:spec:noise`.
+The rows are from `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit e0f2443, with the three corners run at once. An earlier run at tt_27, on the same sources, read 275.3 uVrms. The row `noise` (at most 250 uVrms) is missed on the schematic at tt_27 and ss_85 and met at ff_0 only by the draw. The model reads over 250 at every corner, and the item stays in `signoff/pending` as `channel:spec:noise/schematic`.
 
-A 50-cycle record is a small sample. The low-pass stage correlates neighbouring samples, so the record's variance has about 30 degrees of freedom, and its rms scatters by about 13 %, as the four runs do against the model (0.80 to 1.10, and 0.797 at ff_0, just past 20 %). The comparison with the model therefore stands on the 300-cycle record at tt_27 (below). The numerical floor, the same run at tt_27 with every source at zero amplitude, reads 16.4 uVrms, under the 30 of our row `noise_floor`, at 11.4 CPU seconds per us.
+A 50-cycle record is a small sample, and the trnoise sources draw anew in every run. The CI run on a clean clone of commit 8f8ab97 read 263.7, 287.1 and 328.7 uVrms at tt_27, ss_85 and ff_0 on the same sources. The model's own records, read through the same post script in 4000 stretches of 62 cycles each (`sampled.model_reads` on each corner's `sources.json` from the runs of the table above, seed 3), scatter by 11.3 % at every corner, with 5 and 95 % points of 256 and 370 uVrms at tt_27, 276 and 400 at ss_85, and 250 and 361 at ff_0.
+
+| comparison with the model | tt_27 | ss_85 | ff_0 |
+|---|---|---|---|
+| model, one second of samples | 309.9 | 334.6 | 302.5 |
+| transient, each 50-cycle run | 275.3, 341.1, 263.7 | 269.0, 287.1 | 241.0, 328.7 |
+| transient over model | 0.89, 1.10, 0.85 | 0.80, 0.86 | 0.80, 1.09 |
+
+Over the seven runs the transient's mean variance is 0.85 of the model's, 0.92 in rms, so the two agree within 20 %. Two runs lie under the model's 5 % point, so the transient probably sits a few per cent under the model. One run alone can miss by more than 20 % (0.797 at ff_0), so the comparison stands on the seven. The 300-cycle record at tt_27 would settle it with one run, but its first attempt stopped at the bench's own limit of 80 minutes while CI shared the machine (after 4563 CPU seconds). The limit now grows with the record.
+
+The numerical floor, the same run at tt_27 with every source at zero amplitude, reads 16.4 uVrms, under the 30 of our row `noise_floor`, at 11.4 CPU seconds per us, and 16.41 again in the CI run, since a floor run draws nothing.
 
 ### Where the noise goes
 
@@ -272,7 +282,7 @@ All figures are in uVrms, from the runs of the table above (each `model_*_uvrms`
 
 ### Not run yet
 
-The 300-cycle record and the floor at every corner are `make characterise`, which runs them outside CI on the schematic. The channel has no layout, so the row has no extraction to run on. The trnoise sources are not seeded, as above.
+`make characterise` runs the 300-cycle record and the floor at every corner outside CI. Its floor runs read 15.1 uVrms at ss_85 and 17.5 at ff_0 (`signoff sim signoff/channel.toml noise_floor --schematic --corner CORNER --samples 0`, work tree over e0f2443), and its 300-cycle record has not finished a run yet. The channel has no layout, so the row has no extraction to run on. The trnoise sources are not seeded, as above.
 
 ## Short steps
 

@@ -15,6 +15,8 @@ CPU and wall time of each part of `.ci/run`, which writes this table to `build/r
 
 The whole run took about 122 CPU-minutes and 35 minutes on the 8 cores, against the 120 CPU-minutes that CI may take on two cores. The models part compiles the phase generator, the trim search and the trim study's top with Verilator. The test part runs the primitive, op-amp and DAC benches, 40 mismatch samples of the loop gain on the schematic, the extraction of the test variants, the Icarus testbenches, the channel's supply bench at tt_27 with its tight run, and the channel's d_cosim benches (the phase gap, the trim search from 1.4 V on a model of the low-pass stage and the 20 us rate deck). The channel's sign-off runs DRC, LVS and extraction of its six cells, the DNL rows over 3 corners and 10 samples, the phase gap row and the DAC's centroid fault. On the channel's schematic at the three corners it runs the supply bench, the sweep, both trim benches and the trim bench's 10 samples, then the sweep again with the doubled CDS capacitor and the trim bench again with bit 3 stuck. Against the run at 09f129d (2500 CPU seconds) the trim benches and the stuck bit added 3422 CPU seconds for 1620 simulated us, 2.1 CPU seconds per us. The channel's noise bench did not exist at that commit, and its runs are in the next table.
 
+The CI run on a clean clone of commit 8f8ab97, with the noise bench and its floor, took 13436 CPU seconds (224 CPU-minutes) and 66 minutes, while three of our other runs shared the 8 cores for part of it. Its parts took 17.7 (install), 9.6 (layouts), 27.5 (models), 1264.6 (test), 13.8 (checks), 130.7, 328.6 and 11643.5 CPU seconds (the three sign-offs). In the channel's sign-off the noise bench took 1086, 981 and 1452 CPU seconds at tt_27, ss_85 and ff_0 (17.5, 15.8 and 23.4 per us) and its floor 769, 72 CPU-minutes in all. That run ended on SIGNOFF FAIL for the channel, because `signoff/pending` did not yet hold the rows `channel:spec:noise/schematic` and `channel:spec:noise_floor`.
+
 ## Channel at the bench settings
 
 The channel is now one cell, and its benches share `benches/channel/settings.sp` (`doc/channel.md`): reltol 1e-4, trtol 1, a 50 ns longest step, KLU, and the phases from phasegen's d_source vector. At reltol 1e-3 the output stood 0.2 to 0.5 mV off a tight run, against the 0.1 mV that the settings test allows, so the settings cost about twice what the CI time section assumed.
