@@ -147,7 +147,7 @@ xdut a b phi vdd vss tgate
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vphi phi 0 {{vdd}}
-va a 0 {source}
+{source}
 chold b 0 {capacitance}
 .options klu
 .tran {grid:.4g} {stop:.4g} 0 {step:.4g}
@@ -326,7 +326,7 @@ def static_check(run: Path, found: dict) -> dict:
     piece = found["pieces"][f"{STEP_C * 1e15:.0f}f"]
     source = Fit(piece["white"] / trnoise.step_share(piece["rc"], step))
     folder = run / "static_switch"
-    deck = SWITCH_TRAN.format(source=trnoise.source_line("", "", "", 0.9, source, step).split(" ", 3)[3],
+    deck = SWITCH_TRAN.format(source=trnoise.source_line("a", "a", "0", 0.9, source, step),
                               capacitance=STEP_C, grid=step / 4, stop=STATIC_SWITCH_US * 1e-6, step=step)
     ngspice(folder, deck, minutes=20)
     switch_tran, _ = wave_variance(folder / "wave.txt", 50 * piece["rc"])
