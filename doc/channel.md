@@ -8,9 +8,10 @@ A1 works on the summing node `x` and drives `vcds`. C1 and C2 share `x` with Ct,
 
 | port | direction | meaning |
 |---|---|---|
-| `vdd`, `vss` | supply | 1.8 V and ground |
-| `vin` | input | sensor voltage, 0.4 to 1.4 V |
-| `vcm` | input | common-mode reference, 0.9 V, for every switch that returns a plate |
+| `vdd` | supply | 1.8 V, the supply at which the rows are specified. At 1.62 V only the fast and hot crossing is specified, and slow and cold at 1.62 V the channel fails the gain error and linearity rows. |
+| `vss` | supply | ground |
+| `vin` | input | sensor voltage, 0.4 to 1.4 V, from a low-impedance source such as a buffer (ideal in the benches). C1 is recharged from it every period, so a high-impedance sensor wired straight to it fails the gain error row. |
+| `vcm` | input | common-mode reference, 0.9 V, from a low-impedance, decoupled source (ideal in the benches). A resistive reference without decoupling fails the gain error row at ss_0. Every switch that returns a plate goes to it. |
 | `vout` | output | channel output into 5 pF, valid at the end of phi1 |
 | `phi1`, `phi1e`, `phi2`, `phi2e`, `phi3`, `rst` | input | phases from the phase generator |
 | `d0` to `d5` | input | trim code, `d5` the MSB |
