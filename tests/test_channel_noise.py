@@ -26,10 +26,19 @@ def test_trnoise_transient_gives_the_noise_variance(static, piece):
     assert 0.9 <= figures[f"{piece}_ratio"] <= 1.1, figures
 
 
-def test_step_is_no_coarser_than_ron_times_a_picofarad(static):
+def test_step_is_the_bench_step(static):
     _, found = static
-    assert found["step"] <= found["ron"] * noise.STEP_C
-    assert found["step"] > 0.9 * found["ron"] * noise.STEP_C
+    assert found["step"] == noise.STEP
+
+
+def test_switch_levels_are_raised_by_their_step_share(static):
+    # each switch draws its level over the share that the step leaves of its own RC
+    _, found = static
+    for name, switch in found["switches"].items():
+        share = noise.trnoise.step_share(switch["rc"], found["step"])
+        assert switch["step_share"] == pytest.approx(share, rel=1e-9), name
+        assert switch["drawn_white"] == pytest.approx(switch["white"] / share, rel=1e-9), name
+        assert share < 1, name
 
 
 def test_switch_sources_hold_at_least_kt_over_c(static):

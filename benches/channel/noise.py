@@ -34,8 +34,12 @@ from phases import PhaseError, judge_run, printed  # noqa: E402
 FS = 1e6
 SETTLE = 12
 RECORD = 50
+# trnoise step at every corner. Each breakpoint of the sources restarts the integration, so the
+# step sets the run's cost. The sources stay white to 250 MHz, far above the op-amps' unity-gain
+# frequency of about 5 MHz, and each switch's level is raised by the step's share of its own RC.
+STEP = 2e-9
+# the switch piece whose RC gives the printed on-resistance and the static check
 STEP_C = 1e-12
-STEP_GRID = 1e-11
 MODEL_CYCLES = 1_000_000
 MINUTES = 80
 
@@ -282,10 +286,8 @@ def sources(folder: Path, temp_c: float) -> dict:
 
     step_rc = switches[STEP_C]["rc"] if STEP_C in switches else None
     if step_rc is None:
-        raise BenchError("no switch piece holds 1 pF, which sets the trnoise step")
-    step = math.floor(step_rc / STEP_GRID) * STEP_GRID
-    if step <= 0:
-        raise BenchError(f"trnoise step {step_rc} is under {STEP_GRID}")
+        raise BenchError("no switch piece holds 1 pF, which gives the on-resistance")
+    step = STEP
 
     result = {"step": step, "ron": step_rc / STEP_C, "switches": {}, "opamps": opamps,
               "pieces": {f"{c * 1e15:.0f}f": piece for c, piece in switches.items()}}

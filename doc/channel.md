@@ -49,7 +49,7 @@ Every channel deck includes `benches/channel/settings.sp` and runs `.tran {tstep
 | longest step `tmax` | 50 ns | the cost is set by device evaluation, and 20 or 100 ns change neither the figures nor the cost much |
 | solver | KLU | |
 | `tight = 1` | `tmax` 0.5 ns | the reference run of the settings test |
-| `noise_step` | `tmax` at that step | the noise bench's trnoise step, which `benches/channel/noise.py` sets at each corner |
+| `noise_step` | `tmax` at that step | the noise bench's trnoise step, which `benches/channel/noise.py` sets to 2 ns |
 
 The phases come from `build/rtl/phases.txt`, a d_source vector that `make models` writes. It runs `rtl/phasegen.v` through d_cosim on an 80 MHz d_osc in `benches/channel/phases.sp` for 300 us, dumps the six outputs with `eprvcd`, and `benches/channel/phases.py vector` turns the dump into the vector after it has checked every edge of every whole period against its tick within 2 ps (the d_osc's edges wander by one picosecond). The first phi2 rises at 32.25 ns, where phasegen puts it after the reset, and the vector holds 299 whole periods, enough for the sweep at 12 cycles a step (266 us). A dac_bridge with 0.3 ns edges makes each phase a 0 to `vdd` signal, as in the gap bench. Of the channel's benches, only the gap bench and the review case `trim_msb.sp` run phasegen in d_cosim.
 
@@ -221,19 +221,25 @@ An op-amp's source is its input-referred density, as white + K/f with K = white 
 
 The table is from `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit e0f2443 (each run's `sources.json`).
 
-ngspice draws a trnoise source's white part as Gaussian samples every step NT, and it interpolates linearly between them. Plain ngspice runs at a 1 ns step confirmed it: the density is 2 NA^2 NT at low frequency (200 us), the variance over time is 2/3 of NA^2, and on 1 kohm and 1 pF the variance read 3.33e-7 V2 for NA = 1 mV against 3.30e-7 from the sinc^4 (20 us each). Through one pole, the sinc^4 of the linear interpolation leaves only 0.66 of the white variance when RC equals the step, and 0.13 when RC is a tenth of it. So kT/C reads low at any step near RC, not only at a coarser one. The bench therefore raises each switch's level by the inverse of that share (`trnoise.step_share`) for its piece's own RC. The step is the 1 pF piece's RC, from its `.noise`, which is 1.28, 1.42 and 0.87 ns at tt_27, ss_85 and ff_0. Ct's two switches drive 0.1 pF, an RC of 0.10 to 0.15 ns under that step, so their level is raised 7.1 times. Their kT/C reaches the output only through Ct/C2 = 1/16. The 1/f part (NALPHA = 1) has the density NAMP^2/(pi f), whatever the step, which the same run confirmed within its scatter.
+ngspice draws a trnoise source's white part as Gaussian samples every step NT, and it interpolates linearly between them. Plain ngspice runs at a 1 ns step confirmed it: the density is 2 NA^2 NT at low frequency (200 us), the variance over time is 2/3 of NA^2, and on 1 kohm and 1 pF the variance read 3.33e-7 V2 for NA = 1 mV against 3.30e-7 from the sinc^4 (20 us each). Through one pole, the sinc^4 of the linear interpolation leaves only 0.66 of the white variance when RC equals the step, and 0.13 when RC is a tenth of it. So kT/C reads low at any step near RC, not only at a coarser one. The bench therefore raises each switch's level by the inverse of that share (`trnoise.step_share`) for its piece's own RC.
+
+The step is 2 ns at every corner. Each breakpoint of the sources restarts the integration, so the step sets the run's cost. The floor run at tt_27, cut to 16 us and run three times side by side in plain ngspice, took 273 CPU seconds and 40399 time points at 2 ns, 363 and 60321 at 1.28 ns, and 509 and 86478 at 0.87 ns. The bench's step was once the 1 pF piece's RC, which is 1.28, 1.42 and 0.87 ns at tt_27, ss_85 and ff_0, and the run at ff_0 then set the length of CI. At 2 ns the 1 pF pieces keep 0.44 to 0.57 of their variance and the 1.6 pF pieces 0.57 to 0.69. Ct's two switches drive 0.1 pF, an RC of 0.09 to 0.14 ns, and keep 0.06 to 0.09, so their level is raised 11 to 17 times. Their kT/C reaches the output only through Ct/C2 = 1/16. The op-amps' sources stay white to 250 MHz, far above the op-amps' unity-gain frequency of about 5 MHz (`doc/opamp.md`), so they take no share.
+
+The share holds for the pole of a switch's own RC. Where a slower pole, such as an op-amp's loop, filters a switch's source, the raised level counts that switch high by the inverse of its share. With every switch counted high so, the discrete-time model below reads 4.5, 4.2 and 6.6 % over its figure at tt_27, ss_85 and ff_0 at 2 ns, and 2.7 to 2.9 % at the RC step (`sampled.model_vrms` on the `sources.json` of the runs in Results, 200000 cycles, each switch's variance over its share). That is how far the share can raise the figure where slower poles filter every switch. A switch whose plate sees a smaller capacitance than its piece's would be counted low instead, which no run here has looked for. The 1/f part (NALPHA = 1) has the density NAMP^2/(pi f), whatever the step, which the same run confirmed within its scatter.
 
 ### Static check
 
-`noise.py static` runs the bench's own source on the 1 pF switch piece for 60 us, and A1's reset source on the A1 reset piece for 110 us with the first 10 us left out. Each variance is compared with the `.noise` variance over the same band. `tests/test_channel_noise.py` runs it through `signoff sim signoff/channel.toml noise_static --schematic --corner tt_27 --samples 0` and requires a ratio within 10 %.
+`noise.py static` runs the bench's own source, at the bench's step, on the 1 pF switch piece for 60 us, and A1's reset source on the A1 reset piece for 110 us with the first 10 us left out. Each variance is compared with the `.noise` variance over the same band. `tests/test_channel_noise.py` runs it through `signoff sim signoff/channel.toml noise_static --schematic --corner tt_27 --samples 0` and requires a ratio within 10 %.
 
-| run at tt_27 | switch, transient over `.noise` | A1 reset, transient over `.noise` |
-|---|---|---|
-| 1 (switch 20 us) | 0.955 | 0.981 |
-| 2 | 0.999 | 0.954 |
-| 3 | 0.978 | 1.011 |
+| run | step (ns) | 1 pF switch, transient over `.noise` | A1 reset, transient over `.noise` | 0.1 pF switch, transient over `.noise` |
+|---|---|---|---|---|
+| tt_27, 1 (switch 20 us) | 1.28 | 0.955 | 0.981 | |
+| tt_27, 2 | 1.28 | 0.999 | 0.954 | |
+| tt_27, 3 | 1.28 | 0.978 | 1.011 | |
+| tt_27, 4 | 2 | 0.975 | 0.934 | 1.001 |
+| ff_0, 5 | 2 | 0.976 | 0.996 | 1.004 |
 
-The `.noise` variances are 3.38e-9 V2 for the switch and 2.99e-8 V2 for A1 above 9 kHz. These were direct runs of `noise.py static` with the header and netlist of a tt_27 run, on the work tree before e0f2443 with the fit as committed there. Every run reads differently, because ngspice 45 does not seed trnoise. `.option seed`, `set rndseed` in `.spiceinit`, in a copy of ngspice's own `spinit` and in the control block, and `setseed` each left two runs of the same small deck different. trrandom does repeat under `.option seed`, but it holds each sample (no interpolation) and draws no 1/f part, so the bench keeps trnoise.
+The `.noise` variances at tt_27 are 3.38e-9 V2 for the 1 pF switch, 3.12e-8 V2 for the 0.1 pF switch and 2.99e-8 V2 for A1 above 9 kHz. Runs 1 to 3 were direct runs of `noise.py static` with the header and netlist of a tt_27 run, on the work tree before e0f2443 with the fit as committed there. Runs 4 and 5 are `signoff sim signoff/channel.toml noise_static --schematic --corner CORNER --samples 0` on the work tree over f43dced with the 2 ns step, as committed next. Their 0.1 pF column is a direct run of `noise.py static` in the same run's folder with `noise.STEP_C` set to 0.1 pF from Python, where the switch keeps 0.09 (tt_27) and 0.06 (ff_0) of its variance. Every run reads differently, because ngspice 45 does not seed trnoise. `.option seed`, `set rndseed` in `.spiceinit`, in a copy of ngspice's own `spinit` and in the control block, and `setseed` each left two runs of the same small deck different. trrandom does repeat under `.option seed`, but it holds each sample (no interpolation) and draws no 1/f part, so the bench keeps trnoise.
 
 ### The record and its figure
 
@@ -247,25 +253,27 @@ A Monte Carlo of that post script (`sampled.monte_carlo`, in `tests/test_sampled
 
 ### Results
 
-| corner | `noise_uvrms` | record, 10 kHz to 500 kHz | below 10 kHz | model | transient over model | step (ns) | CPU s per us |
-|---|---|---|---|---|---|---|---|
-| tt_27 | 341.1 | 331.4 | 81.1 | 309.9 | 1.10 | 1.28 | 13.1 |
-| ss_85 | 269.0 | 254.6 | 86.7 | 334.6 | 0.80 | 1.42 | 12.2 |
-| ff_0 | 241.0 | 227.6 | 79.3 | 302.5 | 0.80 | 0.87 | 18.2 |
+| corner | `noise_uvrms` | record, 10 kHz to 500 kHz | below 10 kHz | model | transient over model | CPU s per us |
+|---|---|---|---|---|---|---|
+| tt_27 | 260.6 | 247.7 | 81.1 | 309.9 | 0.84 | 21.8 |
+| ss_85 | 328.3 | 316.6 | 86.7 | 334.6 | 0.98 | 22.1 |
+| ff_0 | 309.2 | 298.9 | 79.3 | 302.5 | 1.02 | 21.6 |
 
-The rows are from `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit e0f2443, with the three corners run at once. An earlier run at tt_27, on the same sources, read 275.3 uVrms. The row `noise` (at most 250 uVrms) is missed on the schematic at tt_27 and ss_85 and met at ff_0 only by the draw. The model reads over 250 at every corner, and the item stays in `signoff/pending` as `channel:spec:noise/schematic`.
+The rows are from `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit f43dced with the 2 ns step, as committed next, with the three corners run at once beside the floor and static runs. The machine ran the rate deck 1.5 times slower than in `reports/cpu.md` that hour, so the CPU seconds compare only with the side-by-side runs under Sources. The row `noise` (at most 250 uVrms) is missed on the schematic at every corner, and the model reads over 250 at every corner too. The item stays in `signoff/pending` as `channel:spec:noise/schematic`.
 
-A 50-cycle record is a small sample, and the trnoise sources draw anew in every run. The CI run on a clean clone of commit 8f8ab97 read 263.7, 287.1 and 328.7 uVrms at tt_27, ss_85 and ff_0 on the same sources. The model's own records, read through the same post script in 4000 stretches of 62 cycles each (`sampled.model_reads` on each corner's `sources.json` from the runs of the table above, seed 3), scatter by 11.3 % at every corner, with 5 and 95 % points of 256 and 370 uVrms at tt_27, 276 and 400 at ss_85, and 250 and 361 at ff_0.
+A 50-cycle record is a small sample, and the trnoise sources draw anew in every run. Before the step was 2 ns, the bench ran at the 1 pF piece's RC: on the work tree over e0f2443 it read 341.1, 269.0 and 241.0 uVrms at tt_27, ss_85 and ff_0 (and 275.3 at tt_27 in an earlier run), and the CI runs on clean clones of 8f8ab97 and f43dced read 263.7, 287.1 and 328.7, and 293.9, 294.7 and 303.9, all on the same sources. The model's own records, read through the same post script in 4000 stretches of 62 cycles each (`sampled.model_reads` on each corner's `sources.json` from the runs over e0f2443, whose fits the runs at 2 ns repeat, seed 3), scatter by 11.3 % at every corner, with 5 and 95 % points of 256 and 370 uVrms at tt_27, 276 and 400 at ss_85, and 250 and 361 at ff_0.
 
 | comparison with the model | tt_27 | ss_85 | ff_0 |
 |---|---|---|---|
 | model, one second of samples | 309.9 | 334.6 | 302.5 |
-| transient, each 50-cycle run | 275.3, 341.1, 263.7 | 269.0, 287.1 | 241.0, 328.7 |
-| transient over model | 0.89, 1.10, 0.85 | 0.80, 0.86 | 0.80, 1.09 |
+| transient at the RC step, each 50-cycle run | 275.3, 341.1, 263.7, 293.9 | 269.0, 287.1, 294.7 | 241.0, 328.7, 303.9 |
+| transient over model | 0.89, 1.10, 0.85, 0.95 | 0.80, 0.86, 0.88 | 0.80, 1.09, 1.00 |
+| transient at 2 ns | 260.6 | 328.3 | 309.2 |
+| transient over model | 0.84 | 0.98 | 1.02 |
 
-Over the seven runs the transient's mean variance is 0.85 of the model's, 0.92 in rms, so the two agree within 20 %. Two runs lie under the model's 5 % point, so the transient probably sits a few per cent under the model. One run alone can miss by more than 20 % (0.797 at ff_0), so the comparison stands on the seven. The 300-cycle record at tt_27 would settle it with one run, but its first attempt stopped at the bench's own limit of 80 minutes while CI shared the machine (after 4563 CPU seconds). The limit now grows with the record.
+Over the ten runs at the RC step the transient's mean variance is 0.86 of the model's, 0.93 in rms, so the two agree within 20 %. Two runs lie under the model's 5 % point, so the transient probably sits a few per cent under the model. One run alone can miss by more than 20 % (0.797 at ff_0), so the comparison stands on the ten. The three runs at 2 ns read 0.90 of the model's variance, 0.95 in rms, inside the scatter of the ten. The 300-cycle record at tt_27 would settle it with one run, but its first attempt stopped at the bench's own limit of 80 minutes while CI shared the machine (after 4563 CPU seconds). The limit now grows with the record.
 
-The numerical floor, the same run at tt_27 with every source at zero amplitude, reads 16.4 uVrms, under the 30 of our row `noise_floor`, at 11.4 CPU seconds per us, and 16.41 again in the CI run, since a floor run draws nothing.
+The numerical floor, the same run at tt_27 with every source at zero amplitude, reads 15.25 uVrms at the 2 ns step, under the 30 of our row `noise_floor` (`signoff sim signoff/channel.toml noise_floor --schematic --corner tt_27 --samples 0`, same work tree and hour as the table above). At the RC step of 1.28 ns it read 16.4 uVrms, and 16.41 again in a CI run, since a floor run draws nothing.
 
 ### Where the noise goes
 
@@ -283,7 +291,7 @@ All figures are in uVrms, from the runs of the table above (each `model_*_uvrms`
 
 ### Not run yet
 
-`make characterise` runs the 300-cycle record and the floor at every corner outside CI. Its floor runs read 15.1 uVrms at ss_85 and 17.5 at ff_0 (`signoff sim signoff/channel.toml noise_floor --schematic --corner CORNER --samples 0`, work tree over e0f2443), and its 300-cycle record has not finished a run yet. The channel has no layout, so the row has no extraction to run on. The trnoise sources are not seeded, as above.
+`make characterise` runs the 300-cycle record and the floor at every corner outside CI. Its floor runs read 15.1 uVrms at ss_85 and 17.5 at ff_0 at the RC step of 1.42 and 0.87 ns (`signoff sim signoff/channel.toml noise_floor --schematic --corner CORNER --samples 0`, work tree over e0f2443) and have not been run at 2 ns, and its 300-cycle record has not finished a run yet. The channel has no layout, so the row has no extraction to run on. The trnoise sources are not seeded, as above.
 
 ## Short steps
 
@@ -307,9 +315,9 @@ The channel's decks now take their phases from the d_source vector, and `benches
 
 Every row is from `signoff sim signoff/channel.toml rate --schematic --corner CORNER`, with `--at tight=1` or `--at noise_step=1n`, on the work tree over commit e70113b with the settings at reltol 1e-4, as committed next. Nine runs shared the 8 cores, so the CPU seconds are about a third above a quiet machine's. In every run all 62 periods passed the phase check. At each corner the output of the three runs agrees within 0.05 mV.
 
-The noise bench's step is the switch's on-resistance at 0.9 V times the 1 pF that it drives: 1282 ohm at tt_27, 1410 ohm at ss_85 and 871 ohm at ff_0 on the extracted `tgate` (`signoff sim signoff/primitives.toml tgate`, same work tree), so 1.28, 1.41 and 0.87 ns. The 1 ns runs cover tt_27 and ss_85. At ff_0 the step must be 0.87 ns, between the 0.5 and 1 ns runs, which both finish.
+The noise bench's step was then the switch's on-resistance at 0.9 V times the 1 pF that it drives: 1282 ohm at tt_27, 1410 ohm at ss_85 and 871 ohm at ff_0 on the extracted `tgate` (`signoff sim signoff/primitives.toml tgate`, same work tree), so 1.28, 1.41 and 0.87 ns, between the 0.5 and 1 ns runs, which both finish. It is now 2 ns (Noise, Sources), which no run of the rate deck covers. The noise bench's own runs at 2 ns finished 62 us at the three CI corners, and its floor at tt_27, with every period on its ticks.
 
-A 1 ns trnoise step costs 22 to 23 CPU seconds per simulated microsecond, because each breakpoint restarts the integration and the run takes about 4.7 points per nanosecond. The CI time section planned 4.
+A 1 ns trnoise step costs 22 to 23 CPU seconds per simulated microsecond, because each breakpoint restarts the integration and the run takes about 4.7 points per nanosecond. At 2 ns the floor run took 2.5 points per nanosecond. The CI time section planned 4 CPU seconds per microsecond.
 
 The first version of the rate deck put the zero-amplitude trnoise source in series with `vin`, as a second voltage source. At tt_27 it ran 1050 CPU seconds for 62 us at reltol 1e-3, where ss_85 took 152, and in two of its periods it stepped in bursts of about 50 ps for hundreds of nanoseconds in the middle of phi2. Plain ngspice runs of three periods at tt_27 with `vin` at 0.882 V took 303 CPU seconds with that pair of sources (a 0 V source in place of the trnoise one), 9 with `vin` alone, and 10 with the trnoise source as a current source across `vin`, which the deck now uses. The noise bench must not put a voltage source in series with another.
 

@@ -17,6 +17,29 @@ The whole run took about 122 CPU-minutes and 35 minutes on the 8 cores, against 
 
 The CI run on a clean clone of commit 8f8ab97, with the noise bench and its floor, took 13436 CPU seconds (224 CPU-minutes) and 66 minutes, while three of our other runs shared the 8 cores for part of it. Its parts took 17.7 (install), 9.6 (layouts), 27.5 (models), 1264.6 (test), 13.8 (checks), 130.7, 328.6 and 11643.5 CPU seconds (the three sign-offs). In the channel's sign-off the noise bench took 1086, 981 and 1452 CPU seconds at tt_27, ss_85 and ff_0 (17.5, 15.8 and 23.4 per us) and its floor 769, 72 CPU-minutes in all. That run ended on SIGNOFF FAIL for the channel, because `signoff/pending` did not yet hold the rows `channel:spec:noise/schematic` and `channel:spec:noise_floor`.
 
+## Two hours of wall time
+
+The project's CI stops a run at 7200 s. Its run on commit 58bef6a passed in 3357 s, and its run on f43dced, which changed only `doc/channel.md`, did not finish: the channel's spec step alone took 4608 s, and the run was stopped in the channel's faults. Our CI run on a clean clone of f43dced with an empty HOME, on this machine's 8 cores, took 2 h 35 min:
+
+| part | CPU seconds | wall seconds |
+|---|---|---|
+| install | 24.4 | 25.3 |
+| layouts | 13.3 | 13.3 |
+| models | 39.5 | 39.6 |
+| test | 2711.6 | 2114.4 |
+| checks | 23.4 | 23.4 |
+| signoff primitives | 229.7 | 55.2 |
+| signoff opamp | 714.4 | 133.6 |
+| signoff channel | 28994.4 | 6901.8 |
+
+Every part took 1.4 to 2.5 times the CPU seconds of the run on 8f8ab97 above, for the same work, so the machine ran that much slower, and the rate deck alone ran 1.5 times slower at the start of the next session. A run must therefore end inside 7200 s at about 2.5 times its quiet length. Three things set the wall time of that run, read off the time stamps of its run folders under `build/signoff/channel`:
+
+- The test part ran alone for 35 minutes on about 1.3 cores.
+- In the channel's spec step, signoff starts the runs in the order of the rows, so the noise bench starts after the sweep, the trim benches and the trim bench's 10 samples, 15 to 19 minutes in. Its run at ff_0, at the 0.87 ns step, then took 65 minutes, the last 20 of them alone, and ended the step after 84 minutes.
+- The faults ran after the spec step, two runs at a time for each fault, the sweep's three corners for `cds_cap_doubled` and the trim bench's for `dac_bit3_stuck`: 31 minutes.
+
+Two changes follow. `.ci/run` starts the test part in the background once the models are built, and prints its output after the sign-off, so the tests run on the cores that the sign-off leaves idle. The tests write under `build/signoff/*.sim.*`, `build/cases` and pytest's own folders, and the sign-off under `build/signoff/NAME`, so neither touches the other's files. The noise bench's trnoise step is 2 ns at every corner (`doc/channel.md`, Noise). Run side by side, 16 us of the floor run at tt_27 took 273 CPU seconds at 2 ns, 363 at 1.28 ns and 509 at 0.87 ns, so the run at ff_0 takes about half its former time and the one at ss_85 about four fifths. With both, the run above would have ended after about 90 minutes: 5 for the parts before the channel, about 55 for the channel's spec step, 31 for its faults, and the tests beside them. That figure is reasoned from the time stamps, not measured, and the faults are now the longest part that no change here shortens.
+
 ## Channel at the bench settings
 
 The channel is now one cell, and its benches share `benches/channel/settings.sp` (`doc/channel.md`): reltol 1e-4, trtol 1, a 50 ns longest step, KLU, and the phases from phasegen's d_source vector. At reltol 1e-3 the output stood 0.2 to 0.5 mV off a tight run, against the 0.1 mV that the settings test allows, so the settings cost about twice what the CI time section assumed.
@@ -41,10 +64,17 @@ The channel is now one cell, and its benches share `benches/channel/settings.sp`
 | `noise.py`, 62 periods at its trnoise step (1.42 ns) | ss_85 | 62.1 | | 755.0 | 12.16 |
 | `noise.py`, 62 periods at its trnoise step (0.87 ns) | ff_0 | 62.1 | | 1128.0 | 18.16 |
 | `noise.py floor`, every source at zero amplitude (1.28 ns) | tt_27 | 62.1 | | 705.1 | 11.35 |
+| `noise.py`, 62 periods at 2 ns | tt_27 | 62.1 | | 1354 | 21.8 |
+| `noise.py`, 62 periods at 2 ns | ss_85 | 62.1 | | 1372 | 22.1 |
+| `noise.py`, 62 periods at 2 ns | ff_0 | 62.1 | | 1339 | 21.6 |
+| `noise.py floor` at 2 ns | tt_27 | 62.1 | | 1083 | 17.4 |
+| floor deck cut to 16 periods, 2 ns, side by side | tt_27 | 16 | 40399 | 272.7 | 17.0 |
+| the same at 1.28 ns | tt_27 | 16 | 60321 | 362.7 | 22.7 |
+| the same at 0.87 ns | tt_27 | 16 | 86478 | 509.4 | 31.8 |
 
 The rate deck reads its own CPU time, and the supply runs were timed from outside `signoff sim`. The 62-period runs shared the 8 cores with eight others and the rest with one to four, on the work tree over commit e70113b as committed next (`doc/channel.md` gives every corner of the 62-period runs). All are on the channel's schematic, because it has no layout yet. The sweep runs were timed from outside `signoff sim` on the work tree over commit 6915847, the three corners together while four to seven other runs shared the cores, and the other two with two to four. Why the sweep runs faster per microsecond than the rate deck was not studied. The trim runs were timed from outside `signoff sim` (the user time of `time`) on the work tree over commit 7f27331 with the benches as committed next in dedb030: the run at tt_27 with its 10 samples while the first full-scale run shared the cores (nine runs on eight), the full-scale corners while five other runs shared them, and the 1.62 V run alone, eight runs at a time. A corner of the trim bench simulates 126.1 us and a sample 63.1 us.
 
-The noise bench reads the CPU time of its own ngspice run of the channel, without its `.noise` pieces (about 2 CPU seconds). Its three corners ran together in `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit e0f2443, and the floor was a direct run of `noise.py floor` with a tt_27 run's header and netlist, on the work tree before that commit, while three other runs shared the cores. The noise bench's rate is about half the rate deck's at a 1 ns step (22), although its step is no longer, and why was not studied.
+The noise bench reads the CPU time of its own ngspice run of the channel, without its `.noise` pieces (about 2 CPU seconds). Its three corners ran together in `signoff sim signoff/channel.toml noise --schematic --samples 0` on the work tree over commit e0f2443, and the floor was a direct run of `noise.py floor` with a tt_27 run's header and netlist, on the work tree before that commit, while three other runs shared the cores. The noise bench's rate is about half the rate deck's at a 1 ns step (22), although its step is no longer, and why was not studied. The rows at 2 ns ran on the work tree over f43dced with the step as committed next, the noise bench's three corners in one `signoff sim` beside the floor and four static runs, in an hour when the rate deck ran 1.5 times slower than in the rows above. Those cut decks are plain ngspice runs of the tt_27 floor run's deck with `record` at 4 and the step edited, timed by `time`. They ran after the others, the 2 ns deck starting five minutes before the other two, and the 0.87 ns deck ran its last four minutes alone. Only the cut decks compare with each other.
 
 The CI time section's table, at 3.6 CPU seconds per microsecond for the sweep, trim, supply and fault runs, and the noise bench as measured above:
 
